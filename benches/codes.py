@@ -1,0 +1,27 @@
+#!/usr/bin/env python3
+# =============================================================================
+# codes.py : f-3dB over every code and its largest step
+# =============================================================================
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+from bbf import channel, measure, sim  # noqa: E402
+
+
+def main():
+    run = sim.Signoff()
+    figures = channel.responses(run, channel.CODES, name="codes")
+    f3db = [figures[code]["f3db_hz"] / 1e6 for code in channel.CODES]
+    for code, value in zip(channel.CODES, f3db):
+        print(f"f3db_code{code}_mhz = {value:.5f}")
+    print(f"f3db_min_mhz = {min(f3db):.5f}")
+    print(f"f3db_max_mhz = {max(f3db):.5f}")
+    print(f"step_max_pct = {measure.largest_step_pct(f3db):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Exception as error:
+        sys.exit(f"codes: {error}")

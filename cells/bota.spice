@@ -1,0 +1,95 @@
+* ============================================================
+* bota.spice : balanced-output OTA with cascoded mirrors
+* ============================================================
+
+.subckt bota IN XP XN VREF IT VDD VSS
+
+* ------------------------------------------------------------
+* Tail bias
+* ------------------------------------------------------------
+XMT    IT   IT   VSS  VSS sg13_hv_nmos w=16u l=2u ng=4     ; 4 units at I_IT, puts IT at 0.8 to 1.0 V
+XMTA   TA   IT   VSS  VSS sg13_hv_nmos w=16u l=2u ng=4     ; equal to XMT, half tail = I_IT
+XMTB   TB   IT   VSS  VSS sg13_hv_nmos w=16u l=2u ng=4     ; equal to XMT
+
+* ------------------------------------------------------------
+* Input pair
+* ------------------------------------------------------------
+* XM3 and XM4 work in triode between the split tails and degenerate the pair.
+* Their conductance follows the pair's overdrive, so gm keeps its square-root
+* law over the bias code and corners, and HD3 stays low.
+XM1    D1   IN   TA   VSS sg13_hv_nmos w=64u l=1u ng=4     ; gm/Id ~ 12 before degeneration
+XM2    D2   VREF TB   VSS sg13_hv_nmos w=64u l=1u ng=4     ; equal to XM1
+XM3    TA   IN   TB   VSS sg13_hv_nmos w=22u l=1u ng=1     ; W ratio ~ 3 to XM1, net gm 251 uS
+XM4    TA   VREF TB   VSS sg13_hv_nmos w=22u l=1u ng=1     ; equal to XM3
+
+* ------------------------------------------------------------
+* PMOS loads and copies, side 1
+* ------------------------------------------------------------
+XR1    VDD  S1   VSS rppd w=2u l=49u                       ; 0.2 V at I_IT, wide for match
+XP1    C1   D1   S1   VDD sg13_hv_pmos w=25u l=0.8u ng=2   ; load diode, area set by match vs pole
+XP1C   D1   CP   C1   VDD sg13_hv_pmos w=40u l=0.5u ng=4   ; wide-swing cascode, low Vdsat
+
+XR1A   VDD  S1A  VSS rppd w=2u l=49u                       ; equal to XR1
+XP1A   C1A  D1   S1A  VDD sg13_hv_pmos w=25u l=0.8u ng=2   ; copy to XP, equal to XP1
+XP1AC  XP   CP   C1A  VDD sg13_hv_pmos w=40u l=0.5u ng=4   ; equal to XP1C
+
+XR1B   VDD  S1B  VSS rppd w=2u l=49u                       ; equal to XR1
+XP1B   C1B  D1   S1B  VDD sg13_hv_pmos w=25u l=0.8u ng=2   ; copy to NMOS diode A, equal to XP1
+XP1BC  GA   CP   C1B  VDD sg13_hv_pmos w=40u l=0.5u ng=4   ; equal to XP1C
+
+* ------------------------------------------------------------
+* PMOS loads and copies, side 2
+* ------------------------------------------------------------
+XR2    VDD  S2   VSS rppd w=2u l=49u                       ; equal to XR1
+XP2    C2   D2   S2   VDD sg13_hv_pmos w=25u l=0.8u ng=2   ; equal to XP1
+XP2C   D2   CP   C2   VDD sg13_hv_pmos w=40u l=0.5u ng=4   ; equal to XP1C
+
+XR2A   VDD  S2A  VSS rppd w=2u l=49u                       ; equal to XR1
+XP2A   C2A  D2   S2A  VDD sg13_hv_pmos w=25u l=0.8u ng=2   ; copy to XN, equal to XP1
+XP2AC  XN   CP   C2A  VDD sg13_hv_pmos w=40u l=0.5u ng=4   ; equal to XP1C
+
+XR2B   VDD  S2B  VSS rppd w=2u l=49u                       ; equal to XR1
+XP2B   C2B  D2   S2B  VDD sg13_hv_pmos w=25u l=0.8u ng=2   ; copy to NMOS diode B, equal to XP1
+XP2BC  GB   CP   C2B  VDD sg13_hv_pmos w=40u l=0.5u ng=4   ; equal to XP1C
+
+* ------------------------------------------------------------
+* NMOS mirror A, XN sink
+* ------------------------------------------------------------
+XRNA   SA   VSS  VSS rppd w=2u l=37u                       ; 0.15 V at I_IT, less than PMOS for headroom
+XNA    EA   GA   SA   VSS sg13_hv_nmos w=24u l=1.2u ng=2   ; diode, area set by match vs pole
+XNAC   GA   CN   EA   VSS sg13_hv_nmos w=32u l=0.5u ng=4   ; wide-swing cascode, low Vdsat
+
+XRNAO  SAO  VSS  VSS rppd w=2u l=37u                       ; equal to XRNA
+XNAO   EAO  GA   SAO  VSS sg13_hv_nmos w=24u l=1.2u ng=2   ; copy, equal to XNA
+XNAOC  XN   CN   EAO  VSS sg13_hv_nmos w=32u l=0.5u ng=4   ; equal to XNAC
+
+* ------------------------------------------------------------
+* NMOS mirror B, XP sink
+* ------------------------------------------------------------
+XRNB   SB   VSS  VSS rppd w=2u l=37u                       ; equal to XRNA
+XNB    EB   GB   SB   VSS sg13_hv_nmos w=24u l=1.2u ng=2   ; equal to XNA
+XNBC   GB   CN   EB   VSS sg13_hv_nmos w=32u l=0.5u ng=4   ; equal to XNAC
+
+XRNBO  SBO  VSS  VSS rppd w=2u l=37u                       ; equal to XRNA
+XNBO   EBO  GB   SBO  VSS sg13_hv_nmos w=24u l=1.2u ng=2   ; equal to XNA
+XNBOC  XP   CN   EBO  VSS sg13_hv_nmos w=32u l=0.5u ng=4   ; equal to XNAC
+
+* ------------------------------------------------------------
+* Cascode bias
+* ------------------------------------------------------------
+* Each cascode gate sits one resistor drop beyond a diode at the cascode's own
+* current density, so the mirror Vds tracks the degeneration drop over code and
+* corner. XNBN is fed from a plain PMOS diode, because a degenerated copy of
+* XPBP runs out of Vds at 3.0 V and the top code.
+XMB    CP   IT   VSS  VSS sg13_hv_nmos w=3.2u l=2u ng=1    ; I_IT / 5
+XRBP   VDD  SBP  VSS rppd w=1u l=332u                      ; 0.54 V at I_IT / 5
+XPBP   CP   CP   SBP  VDD sg13_hv_pmos w=8u l=0.5u ng=1    ; PMOS cascode density
+
+XMB2   PG   IT   VSS  VSS sg13_hv_nmos w=1.6u l=2u ng=1    ; I_IT / 10
+XPD    PG   PG   VDD  VDD sg13_hv_pmos w=4u l=1u ng=1      ; plain diode for the NMOS-side feed
+XPN    CN   PG   VDD  VDD sg13_hv_pmos w=8u l=1u ng=2      ; 2 x XPD, I_IT / 5 into XNBN
+
+XNBN   CN   CN   SBN  VSS sg13_hv_nmos w=6.4u l=0.5u ng=1  ; NMOS cascode density
+XRBN   SBN  VSS  VSS rppd w=1u l=260u                      ; 0.42 V at I_IT / 5, balances XNA and XNAC margins
+
+.ends bota

@@ -1,0 +1,71 @@
+* ============================================================
+* cf.spice : regulated common-gate current follower
+* ============================================================
+.subckt cf F Z ZC LA LB VREF IBC VDD VSS
+
+* ------------------------------------------------------------
+* PMOS bias mirror
+* ------------------------------------------------------------
+* The IBC pin doubles as the PMOS cascode gate. XRSHIFT drops I_IBC*R between
+* the mirror gate and IBC, and that drop is the drain room of every PMOS source.
+XRDIODE   VDD      src_d   VSS  rppd w=1u l=77u                      ; 0.2 V at 10 uA, sets mirror match
+XMDIODE   mid_d    pgate   src_d VDD   sg13_hv_pmos w=8u l=1.5u ng=1   ; unit source, 10 uA at Vov ~0.25 V
+XMDIODEC  pgate    IBC     mid_d mid_d sg13_hv_pmos w=6u l=1u ng=1     ; unit cascode, own well
+XRSHIFT   pgate    IBC     VSS  rppd w=0.5u l=105u                   ; 0.55 V at 10 uA, 0.27 V at 5 uA of drain room
+
+* sources into F (six units), Z and ZC (seven units)
+XRSRCF    VDD      src_f   VSS  rppd w=6u l=77u                      ; six unit resistors side by side
+XMSRCF    mid_f    pgate   src_f VDD   sg13_hv_pmos w=48u l=1.5u ng=6  ; six units, 72 um2 for i_z match
+XMCASF    F        IBC     mid_f mid_f sg13_hv_pmos w=36u l=1u ng=6    ; six unit cascodes
+
+XRSRCZ    VDD      src_z   VSS  rppd w=7u l=77u                      ; seven unit resistors side by side
+XMSRCZ    mid_z    pgate   src_z VDD   sg13_hv_pmos w=56u l=1.5u ng=7  ; seven units, Ib plus the shift current
+XMCASZ    Z        IBC     mid_z mid_z sg13_hv_pmos w=42u l=1u ng=7    ; output resistance for gain accuracy
+
+XRSRCZC   VDD      src_zc  VSS  rppd w=7u l=77u                      ; matches XRSRCZ
+XMSRCZC   mid_zc   pgate   src_zc VDD  sg13_hv_pmos w=56u l=1.5u ng=7  ; matches XMSRCZ
+XMCASZC   ZC       IBC     mid_zc mid_zc sg13_hv_pmos w=42u l=1u ng=7  ; cuts off when ZC is tied to VDD
+
+* ------------------------------------------------------------
+* Error amplifier
+* ------------------------------------------------------------
+XRTAIL    VDD      src_t   VSS  rppd w=1u l=77u                      ; unit resistor
+XMTAIL    tail     pgate   src_t VDD   sg13_hv_pmos w=8u l=1.5u ng=1   ; one unit, I_IBC tail
+XMINF     LA       F       tail  tail  sg13_hv_pmos w=64u l=2u ng=8    ; weak inversion, 128 um2 for offset
+XMINREF   load_ea  VREF    tail  tail  sg13_hv_pmos w=64u l=2u ng=8    ; matches XMINF
+XMLOADD   load_ea  load_ea src_ld VSS  sg13_hv_nmos w=16u l=4u ng=2    ; 64 um2, degenerated for offset
+XRLOADD   src_ld   VSS     VSS  rppd w=1u l=115u                     ; 0.15 V at 5 uA
+XMLOADO   LA       load_ea src_lo VSS  sg13_hv_nmos w=16u l=4u ng=2    ; matches XMLOADD
+XRLOADO   src_lo   VSS     VSS  rppd w=1u l=115u                     ; matches XRLOADD
+XCCOMP    LA       VSS     cap_cmim w=33u l=33u                      ; 1.6 pF, crossing below the F pole with 20 pF
+
+* ------------------------------------------------------------
+* Common-gate device
+* ------------------------------------------------------------
+XMCG      drain_cg LB      F     F     sg13_hv_pmos w=160u l=0.5u ng=8 ; weak inversion for gm and drain room
+
+* ------------------------------------------------------------
+* NMOS mirror, cascode gates shifted above the input
+* ------------------------------------------------------------
+XMCASND   drain_cg ncasc   mid_md VSS  sg13_hv_nmos w=200u l=1u ng=16 ; weak inversion, Vgs moves little with signal
+XMMIRD    mid_md   drain_cg src_md VSS sg13_hv_nmos w=32u l=2u ng=4 ; 64 um2, area traded for the mirror pole
+XRMIRD    src_md   VSS     VSS  rppd w=2u l=7.4u                     ; 1 kohm, 70 mV at Ib 60 uA plus shift
+
+XMCASNZ   Z        ncasc   mid_mz VSS  sg13_hv_nmos w=200u l=1u ng=16   ; matches XMCASND
+XMMIRZ    mid_mz   drain_cg src_mz VSS sg13_hv_nmos w=32u l=2u ng=4    ; matches XMMIRD
+XRMIRZ    src_mz   VSS     VSS  rppd w=2u l=7.4u                     ; matches XRMIRD
+
+XMCASNZC  ZC       ncasc   mid_mzc VSS sg13_hv_nmos w=200u l=1u ng=16   ; matches XMCASND
+XMMIRZC   mid_mzc  drain_cg src_mzc VSS sg13_hv_nmos w=32u l=2u ng=4   ; matches XMMIRD
+XRMIRZC   src_mzc  VSS     VSS  rppd w=2u l=7.4u                     ; matches XRMIRD
+
+* cascode gate shift
+* The cascode gates ride one I_IBC*R above the mirror input, so both the input
+* cascode and the bottom devices keep their drain room over the whole signal swing.
+* The shift current joins the mirror input, so the Z and ZC sources carry one unit more.
+XRSHIFTN  VDD      src_s   VSS  rppd w=1u l=77u                      ; unit resistor
+XMSHIFTN  mid_s    pgate   src_s VDD   sg13_hv_pmos w=8u l=1.5u ng=1   ; one unit, I_IBC
+XMSHIFTNC ncasc    IBC     mid_s mid_s sg13_hv_pmos w=6u l=1u ng=1     ; unit cascode
+XRCASC    ncasc    drain_cg VSS rppd w=0.5u l=84u                    ; 0.44 V at 10 uA, between both headroom limits
+
+.ends cf

@@ -1,0 +1,127 @@
+.. ============================================================================
+.. design_review.rst : faults found in the plan and what covers them
+.. ============================================================================
+
+==============================
+bbf design review of the plan
+==============================
+
+1. Scope
+========
+
+The plan of the channel (blocks, ports, budgets and benches) was read against the
+specification and the locked limits before any circuit was drawn, hunting for
+cases that would fail at the worst corner with real loads. A second reading of
+the plan added four more cases. Each case below was worked through by hand
+against the plan's own numbers and the kit's model files. No limit was eased to
+close a case.
+
+2. Findings
+===========
+
+The table lists each failing case, its severity, the fix taken into the plan and
+the bench or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 26 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Loop delay in the biquad raises Q (dQ/Q ~ Q w0 St). With mirrors sized for
+       offset, St of 5 to 10 ns gives Q of 1.45 to 1.9 in the Q = 1.31 section and
+       f-3dB up to 2.4 MHz at the default code.
+     - serious
+     - St is measured in a block run at typical and C1/C2 are predistorted by it.
+       Degenerated mirrors keep gates small and poles high.
+     - ``ac`` (row f3db_default) and the project row ``passband_peak`` (at most
+       0.5 dB at every corner); block record of St.
+   * - R2
+     - The offset budget counted 16 mismatched pairs, but the DC path holds 24
+       (four in each OTA's X+ plus X- sum, two in each follower). At 0.15 uA a pair
+       the 3 sigma limit is used up exactly.
+     - serious
+     - Budget 0.10 uA sigma a pair, with larger or degenerated DC-path mirrors.
+     - ``idle`` (row offset, 40 samples); largest contributors from a DC
+       sensitivity run.
+   * - R3
+     - One shunt-regulated follower cannot hold its input impedance and 45 degrees
+       of margin both at the mixer (5 kohm, 5 pF) and inside the biquad (an
+       integrator node).
+     - serious
+     - Regulated common-gate follower. Its F pole is gm_cg/C_F wherever it sits.
+     - ``loop`` (row cf_loop_pm, input and inner cases, every corner).
+   * - R4
+     - The code step from code 0 to 1 was 3.0 to 3.2 % in f-3dB, because the pair is
+       in moderate inversion and the Q rise adds to the step.
+     - serious
+     - N0 = 23 fixed units, default code 12.
+     - ``codes`` (row code_step, every corner); block record of the exponent a.
+   * - R5
+     - The headroom corner is slow at code 31, where the OTA overdrive is 1.44 times
+       its typical value and the tail leaves saturation.
+     - moderate
+     - Tail Vdsat at most 0.2 V and OTA mirrors near 0.3 V at typical.
+     - ``trim`` and ``codes`` at slow and cold; block headroom records.
+   * - R6
+     - A shared 1 kohm VREF carries the 8 MHz input into every OTA (-46 dB alone).
+     - moderate
+     - Each biquad takes VREF through its own RC low-pass (10 kohm, 10 pF).
+     - ``trim`` (row atten_8mhz, every corner).
+   * - R7
+     - The input follower leaves class A under 8 and 16 MHz blockers and 2x
+       overload, and the rectified current shifts the output by about 1.5 uA.
+     - moderate
+     - Resistive input impedance, follower bias by place (60, 45, 30 uA).
+     - Crossing runs with blockers and overload, not yet run (pending).
+   * - R8
+     - The input-loss estimate used 10 log instead of 20 log.
+     - moderate
+     - Input impedance at most 60 ohm at 100 kHz (-0.10 dB).
+     - ``trim`` (row gain_passband).
+   * - R9
+     - A lone follower in the loop bench has no DC path at Z, so Z runs to a rail.
+     - moderate
+     - Z is held at VREF by a 1 H bench inductor; the real cells load F and Z.
+     - ``loop`` prints the F and Z operating points.
+   * - R10
+     - The dynamic range estimate is 57 to 58 dB, short of 60 dB.
+     - moderate (stretch row)
+     - Halve mirror and source noise (degeneration, overdrive); count the VREF
+       filter noise.
+     - ``model`` (row dynamic_range), not built yet (pending).
+   * - S1
+     - The offset bench blocked the mixer's DC path, so an offset of F against VREF
+       never reached the output. A running passive mixer shows its 5 kohm at DC, so
+       4 mV on F is 0.8 uA at the output.
+     - serious
+     - The bench returns the 5 kohm to the bench's VREF node with no DC block. The
+       follower's error amplifier is sized for about 1 mV sigma, which enters the
+       offset budget.
+     - ``idle`` (row offset) through the shared bench fixture.
+   * - S2
+     - The power-up bench passed a filter that never starts (zero current reads as
+       settled) or sits at a wrong state.
+     - serious
+     - After settling, a 10 uA tone at 100 kHz must pass at unity and the supply
+       current must match the operating point.
+     - ``powerup`` with the project rows ``powerup_tone`` and ``powerup_supply``.
+   * - S3
+     - A bench inductor on F forces F to VREF and moves the common-gate bias, so the
+       margin is read at the wrong current.
+     - moderate
+     - No inductor on F; the follower's own loop sets F. Only Z keeps one.
+     - ``loop``.
+   * - S4
+     - The follower's input branch (mirror diode, common-gate device, F) was not in
+       the headroom budget and does not fit at 3.0 V and -20 C with an NMOS
+       common-gate device.
+     - serious
+     - The common-gate device is a PMOS with its own well, from F down into a
+       low-voltage cascode NMOS mirror, so the stack is Vgs of one NMOS plus the
+       PMOS Vds in VDD/2.
+     - Block headroom record of the follower at slow and cold.
