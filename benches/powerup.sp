@@ -9,7 +9,7 @@ bbf power-up with the mixer off, then a tone
 
 .param code = 12
 .param rmix = 1e12
-VDD vdd 0 pwl(0 0 5u {vdd})
+VDD vdd 0 dc {vdd} pwl(0 0 5u {vdd})                   ; op takes the DC value, tran the ramp
 IMIX vrefs iin dc 0 sin(0 10u 100k 40u)
 .include benches/fixture.inc
 
@@ -19,6 +19,7 @@ IMIX vrefs iin dc 0 sin(0 10u 100k 40u)
 .control
 op
 let idd_op = -i(vdd)
+set idd_op_value = "$&idd_op"
 tran 10n 60u 0 10n
 meas tran iout_final avg i(vload) from=35u to=40u
 meas tran idd_final avg i(vdd) from=35u to=40u
@@ -27,7 +28,7 @@ meas tran t_settle when dev=1u fall=last to=40u
 meas tran tone_pp pp i(vload) from=50u to=60u
 let settle_us = t_settle*1e6
 let tone_gain_db = 20*log10(tone_pp/2/10u)
-let idd_match_pct = 100*(-idd_final - idd_op)/idd_op
+let idd_match_pct = 100*(-idd_final - $idd_op_value)/$idd_op_value
 echo "settle_us = $&settle_us"
 echo "tone_gain_db = $&tone_gain_db"
 echo "idd_match_pct = $&idd_match_pct"

@@ -55,23 +55,23 @@ XP2BC  GB   CP   C2B  VDD sg13_hv_pmos w=40u l=0.5u ng=4   ; equal to XP1C
 * ------------------------------------------------------------
 * NMOS mirror A, XN sink
 * ------------------------------------------------------------
-XRNA   SA   VSS  VSS rppd w=2u l=37u                       ; 0.15 V at I_IT, less than PMOS for headroom
-XNA    EA   GA   SA   VSS sg13_hv_nmos w=24u l=1.2u ng=2   ; diode, area set by match vs pole
+XRNA   SA   VSS  VSS rppd w=2u l=45u                       ; 0.18 V at I_IT, limited by the diode swing at 48 uA
+XNA    EA   GA   SA   VSS sg13_hv_nmos w=18u l=1.8u ng=2   ; diode, long for overdrive and match, sets the pole
 XNAC   GA   CN   EA   VSS sg13_hv_nmos w=32u l=0.5u ng=4   ; wide-swing cascode, low Vdsat
 
-XRNAO  SAO  VSS  VSS rppd w=2u l=37u                       ; equal to XRNA
-XNAO   EAO  GA   SAO  VSS sg13_hv_nmos w=24u l=1.2u ng=2   ; copy, equal to XNA
+XRNAO  SAO  VSS  VSS rppd w=2u l=45u                       ; equal to XRNA
+XNAO   EAO  GA   SAO  VSS sg13_hv_nmos w=18u l=1.8u ng=2   ; copy, equal to XNA
 XNAOC  XN   CN   EAO  VSS sg13_hv_nmos w=32u l=0.5u ng=4   ; equal to XNAC
 
 * ------------------------------------------------------------
 * NMOS mirror B, XP sink
 * ------------------------------------------------------------
-XRNB   SB   VSS  VSS rppd w=2u l=37u                       ; equal to XRNA
-XNB    EB   GB   SB   VSS sg13_hv_nmos w=24u l=1.2u ng=2   ; equal to XNA
+XRNB   SB   VSS  VSS rppd w=2u l=45u                       ; equal to XRNA
+XNB    EB   GB   SB   VSS sg13_hv_nmos w=18u l=1.8u ng=2   ; equal to XNA
 XNBC   GB   CN   EB   VSS sg13_hv_nmos w=32u l=0.5u ng=4   ; equal to XNAC
 
-XRNBO  SBO  VSS  VSS rppd w=2u l=37u                       ; equal to XRNA
-XNBO   EBO  GB   SBO  VSS sg13_hv_nmos w=24u l=1.2u ng=2   ; equal to XNA
+XRNBO  SBO  VSS  VSS rppd w=2u l=45u                       ; equal to XRNA
+XNBO   EBO  GB   SBO  VSS sg13_hv_nmos w=18u l=1.8u ng=2   ; equal to XNA
 XNBOC  XP   CN   EBO  VSS sg13_hv_nmos w=32u l=0.5u ng=4   ; equal to XNAC
 
 * ------------------------------------------------------------
@@ -90,6 +90,6 @@ XPD    PG   PG   VDD  VDD sg13_hv_pmos w=4u l=1u ng=1      ; plain diode for the
 XPN    CN   PG   VDD  VDD sg13_hv_pmos w=8u l=1u ng=2      ; 2 x XPD, I_IT / 5 into XNBN
 
 XNBN   CN   CN   SBN  VSS sg13_hv_nmos w=6.4u l=0.5u ng=1  ; NMOS cascode density
-XRBN   SBN  VSS  VSS rppd w=1u l=260u                      ; 0.42 V at I_IT / 5, balances XNA and XNAC margins
+XRBN   SBN  VSS  VSS rppd w=1u l=310u                      ; 0.54 V at I_IT / 5, balances XNA and XNAC margins
 
 .ends bota

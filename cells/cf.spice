@@ -47,17 +47,17 @@ XMCG      drain_cg LB      F     F     sg13_hv_pmos w=160u l=0.5u ng=8 ; weak in
 * ------------------------------------------------------------
 * NMOS mirror, cascode gates shifted above the input
 * ------------------------------------------------------------
-XMCASND   drain_cg ncasc   mid_md VSS  sg13_hv_nmos w=200u l=1u ng=16 ; weak inversion, Vgs moves little with signal
-XMMIRD    mid_md   drain_cg src_md VSS sg13_hv_nmos w=32u l=2u ng=4 ; 64 um2, area traded for the mirror pole
-XRMIRD    src_md   VSS     VSS  rppd w=2u l=7.4u                     ; 1 kohm, 70 mV at Ib 60 uA plus shift
+XMCASND   drain_cg ncasc   mid_md VSS  sg13_hv_nmos w=80u l=0.5u ng=8  ; 80 um2, small gate load on the shifted node
+XMMIRD    mid_md   drain_cg src_md VSS sg13_hv_nmos w=48u l=1.5u ng=4  ; 72 um2, short enough for the mirror pole
+XRMIRD    src_md   VSS     VSS  rppd w=4u l=31u                        ; 2 kohm, 0.14 V at Ib 60 uA plus shift
 
-XMCASNZ   Z        ncasc   mid_mz VSS  sg13_hv_nmos w=200u l=1u ng=16   ; matches XMCASND
-XMMIRZ    mid_mz   drain_cg src_mz VSS sg13_hv_nmos w=32u l=2u ng=4    ; matches XMMIRD
-XRMIRZ    src_mz   VSS     VSS  rppd w=2u l=7.4u                     ; matches XRMIRD
+XMCASNZ   Z        ncasc   mid_mz VSS  sg13_hv_nmos w=80u l=0.5u ng=8   ; matches XMCASND
+XMMIRZ    mid_mz   drain_cg src_mz VSS sg13_hv_nmos w=48u l=1.5u ng=4  ; matches XMMIRD
+XRMIRZ    src_mz   VSS     VSS  rppd w=4u l=31u                     ; matches XRMIRD
 
-XMCASNZC  ZC       ncasc   mid_mzc VSS sg13_hv_nmos w=200u l=1u ng=16   ; matches XMCASND
-XMMIRZC   mid_mzc  drain_cg src_mzc VSS sg13_hv_nmos w=32u l=2u ng=4   ; matches XMMIRD
-XRMIRZC   src_mzc  VSS     VSS  rppd w=2u l=7.4u                     ; matches XRMIRD
+XMCASNZC  ZC       ncasc   mid_mzc VSS sg13_hv_nmos w=80u l=0.5u ng=8   ; matches XMCASND
+XMMIRZC   mid_mzc  drain_cg src_mzc VSS sg13_hv_nmos w=48u l=1.5u ng=4 ; matches XMMIRD
+XRMIRZC   src_mzc  VSS     VSS  rppd w=4u l=31u                     ; matches XRMIRD
 
 * cascode gate shift
 * The cascode gates ride one I_IBC*R above the mirror input, so both the input
@@ -66,6 +66,11 @@ XRMIRZC   src_mzc  VSS     VSS  rppd w=2u l=7.4u                     ; matches X
 XRSHIFTN  VDD      src_s   VSS  rppd w=1u l=77u                      ; unit resistor
 XMSHIFTN  mid_s    pgate   src_s VDD   sg13_hv_pmos w=8u l=1.5u ng=1   ; one unit, I_IBC
 XMSHIFTNC ncasc    IBC     mid_s mid_s sg13_hv_pmos w=6u l=1u ng=1     ; unit cascode
-XRCASC    ncasc    drain_cg VSS rppd w=0.5u l=84u                    ; 0.44 V at 10 uA, between both headroom limits
+XRCASC    ncasc    drain_cg VSS rppd w=0.5u l=88u                      ; 0.4 V at 10 uA, between both headroom limits
 
+* output lead
+* The caps bypass only the output degeneration, so their zero cancels the
+* mirror input pole. They leave the DC ratio and its matching untouched.
+XCLEADZ   src_mz   VSS     cap_cmim w=30u l=30u                      ; 1.35 pF, zero near the input pole
+XCLEADZC  src_mzc  VSS     cap_cmim w=30u l=30u                      ; matches XCLEADZ
 .ends cf
