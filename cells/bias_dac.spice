@@ -16,8 +16,8 @@ XMNR0 VBN    VBN    VSS  VSS sg13_hv_nmos w=28u l=10u ng=28    ; 10 uA, 28 units
 * -----------------------------------------------------------------------------
 * DAC, fixed part
 * -----------------------------------------------------------------------------
-XMNF  NF     VBN    VSS  VSS sg13_hv_nmos w=23u l=10u ng=23    ; 23 fixed units
-XMCF  VCP    IBIAS  NF   VSS sg13_hv_nmos w=23u l=1u  ng=23    ; cascode, 23 units
+XMNF  NF     VBN    VSS  VSS sg13_hv_nmos w=32u l=10u ng=32    ; 32 fixed units, code step below 3 %
+XMCF  VCP    IBIAS  NF   VSS sg13_hv_nmos w=32u l=1u  ng=32    ; cascode, 32 units
 
 * -----------------------------------------------------------------------------
 * DAC, switched bits
@@ -46,24 +46,24 @@ XMS4  VCP    CODE4  ND4  VSS sg13_hv_nmos w=16u l=0.5u ng=16   ; switch, 16 unit
 * -----------------------------------------------------------------------------
 * PMOS diode leg
 * -----------------------------------------------------------------------------
-* The DAC sum feeds a 2-unit PMOS diode and every IT output is 5 units, which
-* sets I_IT = 2.5 x (23 + code) x 0.357 uA. The resistor drop biases the
+* The DAC sum feeds a 2-unit PMOS diode and every IT output is 4 units, which
+* sets I_IT = 2 x (32 + code) x 0.357 uA. The resistor drop biases the
 * cascode gates and tracks the code.
 XRP   VBP    VCP    VSS  rppd w=0.5u l=48u                     ; 25 kohm, 0.2 to 0.5 V over the codes
 XMPC0 VBP    VCP    NP0  NP0 sg13_hv_pmos w=16u l=1u  ng=2     ; cascode, own well against body effect
-XMPR0 NP0    VBP    VDD  VDD sg13_hv_pmos w=16u l=2u  ng=2     ; 2 units of 4.1 to 9.6 uA
+XMPR0 NP0    VBP    VDD  VDD sg13_hv_pmos w=16u l=2u  ng=2     ; 2 units of 11.4 to 22.5 uA
 
 * -----------------------------------------------------------------------------
 * IT outputs
 * -----------------------------------------------------------------------------
-XMP1  NP1    VBP    VDD  VDD sg13_hv_pmos w=40u l=2u  ng=5     ; IT1, 5 units, 80 um2 for the IT ratio
-XMQ1  IT1    VCP    NP1  NP1 sg13_hv_pmos w=40u l=1u  ng=5     ; cascode, 5 units
-XMP2  NP2    VBP    VDD  VDD sg13_hv_pmos w=40u l=2u  ng=5     ; IT2, 5 units
-XMQ2  IT2    VCP    NP2  NP2 sg13_hv_pmos w=40u l=1u  ng=5     ; cascode, 5 units
-XMP3  NP3    VBP    VDD  VDD sg13_hv_pmos w=40u l=2u  ng=5     ; IT3, 5 units
-XMQ3  IT3    VCP    NP3  NP3 sg13_hv_pmos w=40u l=1u  ng=5     ; cascode, 5 units
-XMP4  NP4    VBP    VDD  VDD sg13_hv_pmos w=40u l=2u  ng=5     ; IT4, 5 units
-XMQ4  IT4    VCP    NP4  NP4 sg13_hv_pmos w=40u l=1u  ng=5     ; cascode, 5 units
+XMP1  NP1    VBP    VDD  VDD sg13_hv_pmos w=32u l=2u  ng=4     ; IT1, 4 units, 64 um2 for the IT ratio
+XMQ1  IT1    VCP    NP1  NP1 sg13_hv_pmos w=32u l=1u  ng=4     ; cascode, 4 units
+XMP2  NP2    VBP    VDD  VDD sg13_hv_pmos w=32u l=2u  ng=4     ; IT2, 4 units
+XMQ2  IT2    VCP    NP2  NP2 sg13_hv_pmos w=32u l=1u  ng=4     ; cascode, 4 units
+XMP3  NP3    VBP    VDD  VDD sg13_hv_pmos w=32u l=2u  ng=4     ; IT3, 4 units
+XMQ3  IT3    VCP    NP3  NP3 sg13_hv_pmos w=32u l=1u  ng=4     ; cascode, 4 units
+XMP4  NP4    VBP    VDD  VDD sg13_hv_pmos w=32u l=2u  ng=4     ; IT4, 4 units
+XMQ4  IT4    VCP    NP4  NP4 sg13_hv_pmos w=32u l=1u  ng=4     ; cascode, 4 units
 
 * -----------------------------------------------------------------------------
 * IC sinks

@@ -11,17 +11,17 @@ XCV2  VRL  VSS cap_cmim w=57.68u l=57.68u
 
 * first integrator
 XA    IN  Z1 HP IN F2  VRL IT1 IC1 VDD VSS zc_cfta
-XC1A  Z1  VSS cap_cmim w=52.01u l=52.01u                ; 2 units, 8.1 pF, ratio predistorted for loop delay
-XC1B  Z1  VSS cap_cmim w=52.01u l=52.01u
+XC1A  Z1  VSS cap_cmim w=51.87u l=51.87u                ; 2 units, 8.1 pF, ratio predistorted for loop delay
+XC1B  Z1  VSS cap_cmim w=51.87u l=51.87u
 
 * second integrator
 XB    F2  Z2 BP IN OUT VRL IT2 IC2 VDD VSS zc_cfta
-XC2A  Z2  VSS cap_cmim w=65.97u l=65.97u              ; 6 units, 39.2 pF
-XC2B  Z2  VSS cap_cmim w=65.97u l=65.97u
-XC2C  Z2  VSS cap_cmim w=65.97u l=65.97u
-XC2D  Z2  VSS cap_cmim w=65.97u l=65.97u
-XC2E  Z2  VSS cap_cmim w=65.97u l=65.97u
-XC2F  Z2  VSS cap_cmim w=65.97u l=65.97u
+XC2A  Z2  VSS cap_cmim w=66.09u l=66.09u              ; 6 units, 39.2 pF
+XC2B  Z2  VSS cap_cmim w=66.09u l=66.09u
+XC2C  Z2  VSS cap_cmim w=66.09u l=66.09u
+XC2D  Z2  VSS cap_cmim w=66.09u l=66.09u
+XC2E  Z2  VSS cap_cmim w=66.09u l=66.09u
+XC2F  Z2  VSS cap_cmim w=66.09u l=66.09u
 
 * estimated wiring
 XCW1   Z1   VSS  cparasitic c=60f                     ; wire
