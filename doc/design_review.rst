@@ -124,4 +124,6 @@ the bench or run that covers it.
      - The common-gate device is a PMOS with its own well, from F down into a
        low-voltage cascode NMOS mirror, so the stack is Vgs of one NMOS plus the
        PMOS Vds in VDD/2.
-     - Block headroom record of the follower at slow and cold.
+     - Block headroom record of the follower (``benches/block/cf_dc.sp``). The
+       margin is 84 mV at tt and 40 mV at slow against the 100 mV aimed for, so
+       the case stays open on the pending list (crossings).
