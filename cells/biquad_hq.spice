@@ -13,16 +13,16 @@ XCV2  VRL  VSS cap_cmim w=57.68u l=57.68u
 
 * first integrator
 XA    IN  Z1 HP IN F2  VRL IT1 IC1 VDD VSS zc_cfta
-XC1A  Z1  VSS cap_cmim w=56.38u l=56.38u              ; 4 units, 19.3 pF, ratio predistorted for loop delay
-XC1B  Z1  VSS cap_cmim w=56.38u l=56.38u
-XC1C  Z1  VSS cap_cmim w=56.38u l=56.38u
-XC1D  Z1  VSS cap_cmim w=56.38u l=56.38u
+XC1A  Z1  VSS cap_cmim w=56.12u l=56.12u              ; 4 units, 18.9 pF, ratio predistorted for loop delay
+XC1B  Z1  VSS cap_cmim w=56.12u l=56.12u
+XC1C  Z1  VSS cap_cmim w=56.12u l=56.12u
+XC1D  Z1  VSS cap_cmim w=56.12u l=56.12u
 
 * second integrator
 XB    F2  Z2 BP IN OUT VRL IT2 IC2 VDD VSS zc_cfta
-XC2A  Z2  VSS cap_cmim w=63.98u l=63.98u              ; 3 units, 18.3 pF
-XC2B  Z2  VSS cap_cmim w=63.98u l=63.98u
-XC2C  Z2  VSS cap_cmim w=63.98u l=63.98u
+XC2A  Z2  VSS cap_cmim w=64.40u l=64.40u              ; 3 units, 18.7 pF
+XC2B  Z2  VSS cap_cmim w=64.40u l=64.40u
+XC2C  Z2  VSS cap_cmim w=64.40u l=64.40u
 
 * estimated wiring
 XCW1   Z1   VSS  cparasitic c=60f                     ; wire

@@ -11,17 +11,17 @@ XCV2  VRL  VSS cap_cmim w=57.68u l=57.68u
 
 * first integrator
 XA    IN  Z1 HP IN F2  VRL IT1 IC1 VDD VSS zc_cfta
-XC1A  Z1  VSS cap_cmim w=51.87u l=51.87u                ; 2 units, 8.1 pF, ratio predistorted for loop delay
-XC1B  Z1  VSS cap_cmim w=51.87u l=51.87u
+XC1A  Z1  VSS cap_cmim w=51.68u l=51.68u                ; 2 units, 8.0 pF, ratio predistorted for loop delay
+XC1B  Z1  VSS cap_cmim w=51.68u l=51.68u
 
 * second integrator
 XB    F2  Z2 BP IN OUT VRL IT2 IC2 VDD VSS zc_cfta
-XC2A  Z2  VSS cap_cmim w=66.09u l=66.09u              ; 6 units, 39.2 pF
-XC2B  Z2  VSS cap_cmim w=66.09u l=66.09u
-XC2C  Z2  VSS cap_cmim w=66.09u l=66.09u
-XC2D  Z2  VSS cap_cmim w=66.09u l=66.09u
-XC2E  Z2  VSS cap_cmim w=66.09u l=66.09u
-XC2F  Z2  VSS cap_cmim w=66.09u l=66.09u
+XC2A  Z2  VSS cap_cmim w=66.31u l=66.31u              ; 6 units, 39.6 pF
+XC2B  Z2  VSS cap_cmim w=66.31u l=66.31u
+XC2C  Z2  VSS cap_cmim w=66.31u l=66.31u
+XC2D  Z2  VSS cap_cmim w=66.31u l=66.31u
+XC2E  Z2  VSS cap_cmim w=66.31u l=66.31u
+XC2F  Z2  VSS cap_cmim w=66.31u l=66.31u
 
 * estimated wiring
 XCW1   Z1   VSS  cparasitic c=60f                     ; wire

@@ -48,15 +48,15 @@ XMCG      drain_cg LB      F     F     sg13_hv_pmos w=160u l=0.5u ng=8 ; weak in
 * NMOS mirror, cascode gates shifted above the input
 * ------------------------------------------------------------
 XMCASND   drain_cg ncasc   mid_md VSS  sg13_hv_nmos w=80u l=0.5u ng=8  ; 80 um2, small gate load on the shifted node
-XMMIRD    mid_md   drain_cg src_md VSS sg13_hv_nmos w=48u l=1.5u ng=4  ; 72 um2, short enough for the mirror pole
+XMMIRD    mid_md   drain_cg src_md VSS sg13_hv_nmos w=64u l=1.5u ng=4  ; 96 um2, short enough for the mirror pole
 XRMIRD    src_md   VSS     VSS  rppd w=4u l=31u                        ; 2 kohm, 0.14 V at Ib 60 uA plus shift
 
 XMCASNZ   Z        ncasc   mid_mz VSS  sg13_hv_nmos w=80u l=0.5u ng=8   ; matches XMCASND
-XMMIRZ    mid_mz   drain_cg src_mz VSS sg13_hv_nmos w=48u l=1.5u ng=4  ; matches XMMIRD
+XMMIRZ    mid_mz   drain_cg src_mz VSS sg13_hv_nmos w=64u l=1.5u ng=4  ; matches XMMIRD
 XRMIRZ    src_mz   VSS     VSS  rppd w=4u l=31u                     ; matches XRMIRD
 
 XMCASNZC  ZC       ncasc   mid_mzc VSS sg13_hv_nmos w=80u l=0.5u ng=8   ; matches XMCASND
-XMMIRZC   mid_mzc  drain_cg src_mzc VSS sg13_hv_nmos w=48u l=1.5u ng=4 ; matches XMMIRD
+XMMIRZC   mid_mzc  drain_cg src_mzc VSS sg13_hv_nmos w=64u l=1.5u ng=4 ; matches XMMIRD
 XRMIRZC   src_mzc  VSS     VSS  rppd w=4u l=31u                     ; matches XRMIRD
 
 * cascode gate shift

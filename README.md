@@ -25,7 +25,7 @@ The channel is built as shown below.
   5k || 5p --->+-->| biquad_lq        |->| biquad_hq        |------> next stage
                    | Q = 0.54         |  | Q = 1.31         |        (200 ohm + 1 pF)
                    | 2 x zc_cfta      |  | 2 x zc_cfta      |
-                   | C1 8.1p C2 39.2p |  | C1 19.3p C2 18.3p|
+                   | C1 8.0p C2 39.6p |  | C1 18.9p C2 18.7p|
                    +------------------+  +------------------+
    zc_cfta = cf (regulated common-gate current follower, inverting)
            + bota (NMOS pair OTA with balanced mirrored outputs)

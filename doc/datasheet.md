@@ -90,34 +90,35 @@ runs them all).
 | OTA HD3 at 105 mV peak | 0.215 % | `bota_thd.sp` |
 | OTA systematic XP + XN | -0.037 uA | `bota_dc.sp` |
 | OTA supply current | 203 uA | `bota_dc.sp` |
-| Follower Zin at 100 kHz, 2 MHz, 8 MHz (60 uA) | 22.7, 449, 1487 ohm | `cf_ac.sp` |
-| Follower delay in place at 2 MHz (30 uA) | 2.75 ns | `cf_in_place.sp` |
-| Follower loop phase margin, worst (mixer C 20 pF) | 58.0 deg | `cf_loop.sp` |
+| Follower Zin at 100 kHz, 2 MHz, 8 MHz (60 uA) | 22.7, 448, 1483 ohm | `cf_ac.sp` |
+| Follower delay in place at 2 MHz (30 uA) | 3.13 ns | `cf_in_place.sp` |
+| Follower loop phase margin, worst (mixer C 20 pF) | 57.9 deg | `cf_loop.sp` |
 | Follower F offset, systematic (60, 45, 30 uA) | -0.04, -0.15, -0.29 mV | `cf_dc.sp` |
 | Follower supply current (60, 45, 30 uA) | 229, 172, 115 uA | `cf_dc.sp` |
 | DAC largest current step (code 0 to 1) | 3.12 % | `bias_dac_codes.sp` |
 | DAC own supply current | 15.7 uA | `bias_dac_codes.sp` |
 
-The follower's headroom margin (Vds - Vdsat) is 84 mV at tt against the 100 mV aimed for,
+The follower's headroom margin (Vds - Vdsat) is 75 mV at tt against the 100 mV aimed for,
 on the bottom mirror device at 30 uA and the positive signal peak. The OTA margin is
 112 mV. In block mismatch runs with 40 seeds the OTA sum XP + XN had a sigma of 0.291 uA,
-and with 20 seeds the follower Z error had 0.26 uA at 30 uA and 0.35 uA at 60 uA. Those
+and with 20 seeds the follower Z error had 0.24 uA at 30 uA and 0.33 uA at 60 uA
+(`cf_dc.sp` with `--mismatch --seed 1` to `20`). Those
 seed sets and the split by device group (OTA: NMOS mirrors 0.25 uA, PMOS copies 0.16 uA;
-follower: NMOS mirror 0.30 to 0.39 uA, PMOS sources 0.16 uA, F offset through the 5 kohm
-0.11 uA) were run with scripts that are not part of the project, so they name no command
-here.
+follower, before its mirror was enlarged: NMOS mirror 0.30 to 0.39 uA, PMOS sources
+0.16 uA, F offset through the 5 kohm 0.11 uA) were run with scripts that are not part of
+the project, so they name no command here.
 
 The loop delay left after the faster follower was measured by fitting each section alone
 to a second-order low-pass (`python3 tools/biquad_fit.py`, tt, default code). The damping
-lost to delay corresponds to an equivalent loop delay of 28.6 ns in the Q = 0.54 section
-and 17.3 ns in the Q = 1.31 section. The capacitors were predistorted by that fit
+lost to delay corresponds to an equivalent loop delay of 29.8 ns in the Q = 0.54 section
+and 18.2 ns in the Q = 1.31 section. The capacitors were predistorted by that fit
 (`python3 tools/biquad_fit.py --suggest`, two passes), which left both sections at
-f0 = 2.000 MHz with Q of 0.5412 and 1.3065.
+f0 = 2.000 MHz with Q of 0.5413 and 1.3066.
 
 | Section | C1 | C2 | MIM ratio sqrt(C1/C2) | Fitted Q |
 | --- | --- | --- | --- | --- |
-| biquad_lq | 8.1 pF | 39.2 pF | 0.453 | 0.5412 |
-| biquad_hq | 19.3 pF | 18.3 pF | 1.018 | 1.3065 |
+| biquad_lq | 8.0 pF | 39.6 pF | 0.450 | 0.5413 |
+| biquad_hq | 18.9 pF | 18.7 pF | 1.006 | 1.3066 |
 
 ## 6. What the port changed
 
@@ -141,8 +142,9 @@ SIGNOFF_TABLE
 ## 8. Open items
 
 Every row not met and every part not yet built stands in `signoff/pending`, which CI
-prints. The main ones are the output offset, the model, the layout of biquad_hq and the
-crossing runs. The offset row was missed twice: 3.24 uA (3 sigma, tt, first cut) and
-2.51 uA after the follower and OTA passes described in section 5.
+prints. The main ones are the model, the layout of biquad_hq, the crossing runs and the
+output offset at fast. The offset row, judged at tt, read 3.24 uA with the first cut and
+2.51 uA after the follower and OTA passes, and meets its limit with the enlarged follower
+mirror. The same 40 samples read 2.65 uA at fast, which is over the limit.
 
 ![Response at tt](response_tt.png)
