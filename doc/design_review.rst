@@ -125,5 +125,6 @@ the bench or run that covers it.
        low-voltage cascode NMOS mirror, so the stack is Vgs of one NMOS plus the
        PMOS Vds in VDD/2.
      - Block headroom record of the follower (``benches/block/cf_dc.sp``). The
-       margin is 84 mV at tt and 40 mV at slow against the 100 mV aimed for, so
+       margin is 75 mV at tt, 59 mV at slow and 97 mV at cold against the 100 mV
+       aimed for, so
        the case stays open on the pending list (crossings).

@@ -98,8 +98,9 @@ runs them all).
 | DAC largest current step (code 0 to 1) | 3.12 % | `bias_dac_codes.sp` |
 | DAC own supply current | 15.7 uA | `bias_dac_codes.sp` |
 
-The follower's headroom margin (Vds - Vdsat) is 75 mV at tt against the 100 mV aimed for,
-on the bottom mirror device at 30 uA and the positive signal peak. The OTA margin is
+The follower's headroom margin (Vds - Vdsat) is 75 mV at tt, 59 mV at slow and 97 mV at
+cold against the 100 mV aimed for, on the bottom mirror device at 30 uA and the positive
+signal peak (`cf_dc.sp` at each corner). The OTA margin is
 112 mV. In block mismatch runs with 40 seeds the OTA sum XP + XN had a sigma of 0.291 uA,
 and with 20 seeds the follower Z error had 0.24 uA at 30 uA and 0.33 uA at 60 uA
 (`cf_dc.sp` with `--mismatch --seed 1` to `20`). Those
