@@ -138,7 +138,31 @@ current followers. The port changed the following, each for the reason given.
 
 ## 7. Sign-off results
 
-SIGNOFF_TABLE
+The table below gives each row at every corner, from the same sign-off run
+(`signoff run signoff/bbf.toml`, schematic). The trim search chose codes 11, 26, 0 and 16
+at tt, slow, fast and cold.
+
+| Row | Limit | tt | slow | fast | cold |
+| --- | --- | --- | --- | --- | --- |
+| f-3dB, default code (MHz) | 1.8 to 2.2 | 2.040 | | | |
+| f-3dB, chosen code (MHz) | 1.84 to 2.16 | 2.004 | 1.994 | 1.985 | 2.015 |
+| Gain at 100 kHz (dB) | +-0.5 | -0.013 | -0.013 | -0.015 | -0.012 |
+| Attenuation at 8 MHz (dB) | at least 35 | 44.6 | 46.7 | 43.5 | 43.7 |
+| Largest code step (%) | at most 3 | 2.47 | 2.47 | 2.49 | 2.48 |
+| THD at 200 kHz (%) | at most 1 | 0.172 | 0.129 | 0.590 | 0.137 |
+| Offset, 3 sigma about the mean (uA) | +-2.5 | -2.41, +2.39 | | | |
+| f-3dB spread, sigma over mean | at most 0.02 | 0.0119 | | | |
+| Supply current (mA) | at most 2.4 | 1.587 | | | |
+| Follower loop phase margin (deg) | at least 45 | 66.5 | 69.2 | 63.2 | 66.8 |
+| Power-up settling (us) | at most 20 | 5.53 | 5.63 | 5.42 | 5.69 |
+| Passband peak (dB) | at most 0.5 | 0.008 | 0.014 | 0.005 | 0.010 |
+| Tone after power-up (dB) | +-0.5 | -0.013 | -0.020 | -0.010 | -0.014 |
+| Supply after power-up (%) | +-5 | 0.0003 | 0.0002 | -0.0001 | 0.0003 |
+
+Blank cells are corners where the row is not judged. The offset at fast, from a run of
+the same bench outside the sign-off run, is 2.65 uA. Of the two planted faults, the
+textbook capacitors in the Q = 1.31 section fail the passband peak row, and the swap of
+its C1 and C2 is not caught, because the predistorted capacitors are nearly equal.
 
 ## 8. Open items
 
