@@ -1,0 +1,53 @@
+# =============================================================================
+# test_biquad_fit.py : section fit and capacitor predistortion
+# =============================================================================
+import importlib.util
+import pathlib
+
+import numpy as np
+import pytest
+
+SPEC = importlib.util.spec_from_file_location(
+    "biquad_fit", pathlib.Path(__file__).resolve().parent.parent / "tools" / "biquad_fit.py")
+biquad_fit = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(biquad_fit)
+
+FREQ = np.logspace(4, 8, 161)
+
+
+def section(f0, q, gain=1.0):
+    s = 2j * np.pi * FREQ
+    w0 = 2 * np.pi * f0
+    return gain * w0 ** 2 / (s ** 2 + s * w0 / q + w0 ** 2)
+
+
+@pytest.mark.parametrize("f0, q", [(2e6, 1.3066), (1e6, 0.5412), (4e6, 0.7)])
+def test_fit_returns_known_section(f0, q):
+    gain, f0_fit, q_fit = biquad_fit.fit(FREQ, section(f0, q, gain=0.98))
+    assert gain == pytest.approx(0.98, rel=1e-4)
+    assert f0_fit == pytest.approx(f0, rel=1e-4)
+    assert q_fit == pytest.approx(q, rel=1e-4)
+
+
+def test_mim_side_inverts_mim():
+    for capacitance in (1e-12, 5.4e-12, 20e-12):
+        assert biquad_fit.mim(biquad_fit.mim_side(capacitance)) == pytest.approx(capacitance, rel=1e-9)
+
+
+def test_suggest_keeps_a_section_on_target():
+    side = biquad_fit.mim_side(10e-12)
+    assert biquad_fit.suggest([side], [side], 2e6, 1.0, 1.0) == pytest.approx((side, side), rel=1e-9)
+
+
+@pytest.mark.parametrize("q_measured, lower_ratio", [(1.6, True), (0.9, False)])
+def test_suggest_moves_the_ratio_against_the_error(q_measured, lower_ratio):
+    side = biquad_fit.mim_side(10e-12)
+    side1, side2 = biquad_fit.suggest([side], [side], 2e6, q_measured, 1.0)
+    assert (side1 < side2) == lower_ratio
+
+
+def test_suggest_scales_the_product_with_f0():
+    side = biquad_fit.mim_side(10e-12)
+    side1, side2 = biquad_fit.suggest([side], [side], 1e6, 1.0, 1.0)
+    product = biquad_fit.mim(side1) * biquad_fit.mim(side2)
+    assert product == pytest.approx((10e-12 * 0.5) ** 2, rel=1e-9)

@@ -49,7 +49,7 @@ The default code is 12.
 ## 3. Results
 
 The figures below come from the transistor schematics (estimated wire loads, no layout yet)
-in the sign-off run `signoff run signoff/bbf.toml` of the commit that added this table,
+in the sign-off run `signoff run signoff/bbf.toml` on the circuits committed with this table,
 whose tables land in `build/signoff/bbf/spec/`. None comes from an extracted layout or a
 model. Each row names its bench. The datasheet in `doc/datasheet.md` gives every corner.
 
