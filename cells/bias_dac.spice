@@ -49,7 +49,7 @@ XMS4  VCP    CODE4  ND4  VSS sg13_hv_nmos w=16u l=0.5u ng=16   ; switch, 16 unit
 * The DAC sum feeds a 2-unit PMOS diode and every IT output is 4 units, which
 * sets I_IT = 2 x (32 + code) x 0.357 uA. The resistor drop biases the
 * cascode gates and tracks the code.
-XRP   VBP    VCP    VSS  rppd w=0.5u l=48u                     ; 25 kohm, 0.2 to 0.5 V over the codes
+XRP   VBP    VCP    VSS  rppd w=0.5u l=48u                     ; 25 kohm, 0.29 to 0.56 V over the codes
 XMPC0 VBP    VCP    NP0  NP0 sg13_hv_pmos w=16u l=1u  ng=2     ; cascode, own well against body effect
 XMPR0 NP0    VBP    VDD  VDD sg13_hv_pmos w=16u l=2u  ng=2     ; 2 units of 11.4 to 22.5 uA
 

@@ -47,7 +47,7 @@ XMCG      drain_cg LB      F     F     sg13_hv_pmos w=160u l=0.5u ng=8 ; weak in
 * ------------------------------------------------------------
 * NMOS mirror, cascode gates shifted above the input
 * ------------------------------------------------------------
-XMCASND   drain_cg ncasc   mid_md VSS  sg13_hv_nmos w=80u l=0.5u ng=8  ; 80 um2, small gate load on the shifted node
+XMCASND   drain_cg ncasc   mid_md VSS  sg13_hv_nmos w=80u l=0.5u ng=8  ; 40 um2, small gate load on the shifted node
 XMMIRD    mid_md   drain_cg src_md VSS sg13_hv_nmos w=64u l=1.5u ng=4  ; 96 um2, short enough for the mirror pole
 XRMIRD    src_md   VSS     VSS  rppd w=4u l=31u                        ; 2 kohm, 0.14 V at Ib 60 uA plus shift
 
@@ -66,7 +66,7 @@ XRMIRZC   src_mzc  VSS     VSS  rppd w=4u l=31u                     ; matches XR
 XRSHIFTN  VDD      src_s   VSS  rppd w=1u l=77u                      ; unit resistor
 XMSHIFTN  mid_s    pgate   src_s VDD   sg13_hv_pmos w=8u l=1.5u ng=1   ; one unit, I_IBC
 XMSHIFTNC ncasc    IBC     mid_s mid_s sg13_hv_pmos w=6u l=1u ng=1     ; unit cascode
-XRCASC    ncasc    drain_cg VSS rppd w=0.5u l=88u                      ; 0.4 V at 10 uA, between both headroom limits
+XRCASC    ncasc    drain_cg VSS rppd w=0.5u l=88u                      ; 0.46 V at 10 uA, between both headroom limits
 
 * output lead
 * The caps bypass only the output degeneration, so their zero cancels the
