@@ -60,16 +60,29 @@ def falling_crossing(freq, mag_db, level):
     return 10 ** (x0 + (level - y0) * (x1 - x0) / (y1 - y0))
 
 
+def prototype_db(ratio, order=4):
+    """Butterworth magnitude at ratio times its -3 dB frequency."""
+    return -10 * np.log10(1 + np.asarray(ratio, float) ** (2 * order))
+
+
+def shape_error_db(freq, relative, f3db, ratio, order=4):
+    """Response at ratio times f-3dB above the prototype there (positive: less attenuation)."""
+    return level_at(freq, relative, ratio * f3db) - float(prototype_db(ratio, order))
+
+
 def response_figures(freq, mag_db, reference=100e3, stop=8e6):
-    """Gain at the reference, -3 dB frequency, peak and stop-band attenuation."""
+    """Gain at the reference, -3 dB frequency, peak, stop band and shape against the prototype."""
     gain = level_at(freq, mag_db, reference)
     relative = np.asarray(mag_db, float) - gain
     passband = np.asarray(freq) <= stop
+    f3db = falling_crossing(freq, relative, -3.0)
     return {
         "gain_db": gain,
-        "f3db_hz": falling_crossing(freq, relative, -3.0),
+        "f3db_hz": f3db,
         "peak_db": float(np.max(relative[passband])),
         "atten_db": -level_at(freq, relative, stop),
+        "shape_2x_db": shape_error_db(freq, relative, f3db, 2),
+        "shape_4x_db": shape_error_db(freq, relative, f3db, 4),
     }
 
 

@@ -17,6 +17,8 @@ def main():
     print(f"gain_db = {figures['gain_db']:.4f}")
     print(f"atten8_db = {figures['atten_db']:.3f}")
     print(f"peak_db = {figures['peak_db']:.4f}")
+    print(f"shape_2x_db = {figures['shape_2x_db']:.3f}")
+    print(f"shape_4x_db = {figures['shape_4x_db']:.3f}")
 
 
 if __name__ == "__main__":

@@ -34,20 +34,14 @@ def test_mim_side_inverts_mim():
         assert biquad_fit.mim(biquad_fit.mim_side(capacitance)) == pytest.approx(capacitance, rel=1e-9)
 
 
-def test_suggest_keeps_a_section_on_target():
-    side = biquad_fit.mim_side(10e-12)
-    assert biquad_fit.suggest([side], [side], 2e6, 1.0, 1.0) == pytest.approx((side, side), rel=1e-9)
+def test_magnitude_fit_ignores_a_pure_delay():
+    delayed = section(2e6, 1.3066) * np.exp(-2j * np.pi * FREQ * 15e-9)
+    _, f0_fit, q_fit = biquad_fit.fit(FREQ, delayed, magnitude=True)
+    assert f0_fit == pytest.approx(2e6, rel=1e-3)
+    assert q_fit == pytest.approx(1.3066, rel=1e-3)
 
 
-@pytest.mark.parametrize("q_measured, lower_ratio", [(1.6, True), (0.9, False)])
-def test_suggest_moves_the_ratio_against_the_error(q_measured, lower_ratio):
-    side = biquad_fit.mim_side(10e-12)
-    side1, side2 = biquad_fit.suggest([side], [side], 2e6, q_measured, 1.0)
-    assert (side1 < side2) == lower_ratio
-
-
-def test_suggest_scales_the_product_with_f0():
-    side = biquad_fit.mim_side(10e-12)
-    side1, side2 = biquad_fit.suggest([side], [side], 1e6, 1.0, 1.0)
-    product = biquad_fit.mim(side1) * biquad_fit.mim(side2)
-    assert product == pytest.approx((10e-12 * 0.5) ** 2, rel=1e-9)
+def test_complex_fit_reads_a_delay_as_another_section():
+    delayed = section(2e6, 1.3066) * np.exp(-2j * np.pi * FREQ * 15e-9)
+    _, _, q_fit = biquad_fit.fit(FREQ, delayed)
+    assert abs(q_fit / 1.3066 - 1) > 0.05

@@ -46,6 +46,31 @@ def test_peaking_response():
     assert figures["f3db_hz"] > 2e6
 
 
+def test_prototype_has_no_shape_error():
+    figures = measure.response_figures(FREQ, butterworth_db(FREQ, 2e6))
+    assert figures["shape_2x_db"] == pytest.approx(0, abs=0.05)
+    assert figures["shape_4x_db"] == pytest.approx(0, abs=0.05)
+
+
+def test_second_order_falls_short_of_the_prototype():
+    # a second-order Butterworth at 2 and 4 times its corner: 12.3 and 24.1 dB, not 24.1 and 48.2
+    figures = measure.response_figures(FREQ, -10 * np.log10(1 + (FREQ / 2e6) ** 4))
+    assert figures["shape_2x_db"] == pytest.approx(10 * np.log10(257 / 17), abs=0.05)
+    assert figures["shape_4x_db"] == pytest.approx(10 * np.log10(65537 / 257), abs=0.05)
+
+
+def test_steeper_response_reads_negative():
+    figures = measure.response_figures(FREQ, -10 * np.log10(1 + (FREQ / 2e6) ** 12))
+    assert figures["shape_2x_db"] < -11
+    assert figures["shape_4x_db"] < -23
+
+
+def test_shape_beyond_the_sweep_fails():
+    short = FREQ[FREQ < 6e6]
+    with pytest.raises(measure.MeasureError):
+        measure.response_figures(short, butterworth_db(short, 2e6), stop=5e6)
+
+
 def test_response_that_never_falls_fails():
     with pytest.raises(measure.MeasureError):
         measure.response_figures(FREQ, np.zeros_like(FREQ))

@@ -4,9 +4,11 @@
 # =============================================================================
 """Fit each biquad's low-pass response to K w0^2 / (s^2 + s w0/Q + w0^2).
 
-Loop delay lowers the damping 1/Q below the MIM ratio's 1/sqrt(C1/C2) by about
-w0 St. The difference gives an equivalent St, and --suggest prints the MIM unit
-sides that would put Q and f0 on target (entered into the cell files by hand).
+The complex fit follows the phase, which carries the loop delay, and the
+magnitude fit follows what the channel's shape is judged on. They differ by
+the loop delay, so both are printed. The complex fit's 1/Q against the MIM
+ratio gives an equivalent delay St. The capacitors themselves are fitted on
+the whole channel (channel_fit.py).
 """
 import argparse
 import math
@@ -50,7 +52,7 @@ def deck(run, section, pins, code):
     ]
 
 
-def fit(freq, h):
+def fit(freq, h, magnitude=False):
     s = 2j * np.pi * freq
 
     def model(p):
@@ -59,6 +61,8 @@ def fit(freq, h):
         return gain * w0 ** 2 / (s ** 2 + s * w0 / q + w0 ** 2)
 
     def residual(p):
+        if magnitude:
+            return np.log(np.abs(model(p)) / np.abs(h))
         error = (model(p) - h) / np.abs(h)
         return np.concatenate([error.real, error.imag])
 
@@ -92,20 +96,11 @@ def mim_units(cells, section, node):
     return [float(side) for side in sides]
 
 
-def suggest(c1_units, c2_units, f0, q, q_design, target=2e6):
-    c1, c2 = sum(map(mim, c1_units)), sum(map(mim, c2_units))
-    lost = (1 / math.sqrt(c1 / c2) - 1 / q) * target / f0
-    ratio = 1 / (1 / q_design + lost)
-    root = math.sqrt(c1 * c2) * f0 / target
-    return mim_side(root * ratio / len(c1_units)), mim_side(root / ratio / len(c2_units))
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--code", type=int, default=12)
     parser.add_argument("--cells", default=None, help="folder of trial cell files (default cells/)")
-    parser.add_argument("--suggest", action="store_true", help="print predistorted MIM unit sides")
     args = parser.parse_args()
 
     for section, (q_design, pins) in SECTIONS.items():
@@ -114,6 +109,7 @@ def main():
         table = measure.read_table(run.folder / section, 4)
         freq, h = table[:, 0], table[:, 1] + 1j * table[:, 3]
         gain, f0, q = fit(freq, h)
+        _, f0_magnitude, q_magnitude = fit(freq, h, magnitude=True)
         cells = args.cells or sim.ROOT / "cells"
         c1_units, c2_units = mim_units(cells, section, "Z1"), mim_units(cells, section, "Z2")
         q_mim = math.sqrt(sum(map(mim, c1_units)) / sum(map(mim, c2_units)))
@@ -121,12 +117,10 @@ def main():
         print(f"{section}_gain = {gain:.5f}")
         print(f"{section}_f0_mhz = {f0 / 1e6:.4f}")
         print(f"{section}_q = {q:.4f}")
+        print(f"{section}_f0_magnitude_mhz = {f0_magnitude / 1e6:.4f}")
+        print(f"{section}_q_magnitude = {q_magnitude:.4f}  (design {q_design})")
         print(f"{section}_q_mim = {q_mim:.4f}")
         print(f"{section}_st_ns = {st_ns:.2f}")
-        if args.suggest:
-            side1, side2 = suggest(c1_units, c2_units, f0, q, q_design)
-            print(f"{section}_c1_unit_um = {side1:.2f}")
-            print(f"{section}_c2_unit_um = {side2:.2f}")
 
 
 if __name__ == "__main__":

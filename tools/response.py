@@ -17,7 +17,10 @@ def plot(table, figures, corner, code, path):
     import matplotlib.pyplot as plt
 
     figure, axis = plt.subplots(figsize=(6.4, 3.6), dpi=100)
-    axis.semilogx(table[:, 0], table[:, 1] - figures["gain_db"], color="tab:blue")
+    axis.semilogx(table[:, 0], table[:, 1] - figures["gain_db"], color="tab:blue", label="channel")
+    axis.semilogx(table[:, 0], measure.prototype_db(table[:, 0] / figures["f3db_hz"]), color="0.2", lw=0.8,
+                  ls=":", label="Butterworth prototype, same f-3dB")
+    axis.legend(loc="lower left", fontsize=8)
     axis.axhline(-3, color="0.6", lw=0.8, ls="--")
     axis.axvline(figures["f3db_hz"], color="0.6", lw=0.8, ls="--")
     axis.set_xlim(1e4, 1e8)
@@ -46,6 +49,8 @@ def main():
     print(f"gain_db = {figures['gain_db']:.4f}")
     print(f"peak_db = {figures['peak_db']:.4f}")
     print(f"atten8_db = {figures['atten_db']:.2f}")
+    print(f"shape_2x_db = {figures['shape_2x_db']:.3f}")
+    print(f"shape_4x_db = {figures['shape_4x_db']:.3f}")
     if args.plot:
         table = measure.read_table(run.folder / f"ac_code{args.code}", 2)
         plot(table, figures, args.corner, args.code, args.plot)

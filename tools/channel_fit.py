@@ -1,0 +1,123 @@
+#!/usr/bin/env python3
+# =============================================================================
+# channel_fit.py : section capacitors fitted on the channel response
+# =============================================================================
+"""Fit C1 and C2 of both sections so that the whole channel's magnitude follows
+the fourth-order Butterworth prototype from below f-3dB to 4 times f-3dB, with
+f-3dB at 2 MHz at the default code.
+
+A section fitted alone on its complex response is set by the loop delay's phase,
+and its magnitude then runs with a higher f0 and a lower Q than intended, which
+rounds the channel's corner. Only the magnitude is fitted here. The MIM unit
+counts stay, and a tied section keeps one unit size for C1 and C2 (its layout
+interleaves them in one array); the unit sides are printed for the cell files,
+where they are entered by hand.
+"""
+import argparse
+import math
+import pathlib
+import re
+import shutil
+import sys
+
+import numpy as np
+from scipy.optimize import least_squares
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+from bbf import channel, measure, sim  # noqa: E402
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from biquad_fit import mim, mim_side, mim_units  # noqa: E402
+
+NODES = [("biquad_lq", "Z1"), ("biquad_lq", "Z2"), ("biquad_hq", "Z1"), ("biquad_hq", "Z2")]
+RATIOS = [0.5, 0.8, 1.25, 1.5, 2.0, 3.0, 4.0]
+TARGET_HZ = 2e6
+CORNER_WEIGHT = 20.0        # dB of residual per decade of f-3dB error
+
+
+def write_cells(source, folder, sides):
+    """Copies of the cell files with the MIM unit sides of each node replaced."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for path in pathlib.Path(source).glob("*.spice"):
+        shutil.copy(path, folder / path.name)
+    for (section, node), side in zip(NODES, sides):
+        path = folder / f"{section}.spice"
+        pattern = re.compile(rf"^(X\w+\s+{node}\s+VSS\s+cap_cmim\s+)w=[\d.]+u\s+l=[\d.]+u", re.M)
+        text, count = pattern.subn(lambda match: f"{match.group(1)}w={side:.2f}u l={side:.2f}u", path.read_text())
+        if count == 0:
+            raise measure.MeasureError(f"no MIM units on {node} in {path}")
+        path.write_text(text)
+
+
+class Channel:
+    def __init__(self, corner, code, cells, folder, tied=()):
+        self.corner, self.code, self.cells, self.folder = corner, code, cells, folder
+        self.units = [mim_units(cells, section, node) for section, node in NODES]
+        self.tied = set(tied)
+        self.count = 0
+
+    def unit_capacitances(self, parameters):
+        """One unit capacitance per free node; a tied section's two nodes share one."""
+        values, free = [], iter(parameters)
+        for section, node in NODES:
+            if section in self.tied and node == "Z2":
+                values.append(values[-1])
+            else:
+                values.append(next(free))
+        return values
+
+    def start(self):
+        units = [sum(map(mim, units)) / len(units) for units in self.units]
+        return [unit for (section, node), unit in zip(NODES, units) if not (section in self.tied and node == "Z2")]
+
+    def response(self, parameters):
+        sides = [mim_side(unit) for unit in self.unit_capacitances(parameters)]
+        trial = self.folder / "cells"
+        write_cells(self.cells, trial, sides)
+        run = sim.Local(self.corner, self.folder, cells=trial)
+        self.count += 1
+        return channel.responses(run, [self.code], name="fit")[self.code], sides
+
+    def residual(self, log_units):
+        figures, _ = self.response(np.exp(log_units))
+        table = measure.read_table(self.folder / f"fit_code{self.code}", 2)
+        relative = table[:, 1] - figures["gain_db"]
+        shape = [measure.shape_error_db(table[:, 0], relative, figures["f3db_hz"], ratio) for ratio in RATIOS]
+        corner = CORNER_WEIGHT * math.log10(figures["f3db_hz"] / TARGET_HZ)
+        return np.array(shape + [corner])
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--code", type=int, default=12)
+    parser.add_argument("--cells", default=str(sim.ROOT / "cells"), help="folder of the cell files to start from")
+    parser.add_argument("--tie", nargs="*", default=["biquad_hq"], choices=["biquad_lq", "biquad_hq"],
+                        help="sections whose C1 and C2 share one unit size, so the unit counts fix the ratio")
+    parser.add_argument("--evaluations", type=int, default=12,
+                        help="most solver steps; each also takes one channel run per free unit size")
+    args = parser.parse_args()
+
+    folder = sim.ROOT / "build" / "channel_fit" / args.corner
+    fit = Channel(args.corner, args.code, pathlib.Path(args.cells), folder, args.tie)
+    start = np.log(fit.start())
+    before = fit.residual(start)
+    result = least_squares(fit.residual, start, diff_step=0.01, max_nfev=args.evaluations)
+    after = fit.residual(result.x)
+    figures, sides = fit.response(np.exp(result.x))
+    capacitances = [unit * len(units) for unit, units in zip(fit.unit_capacitances(np.exp(result.x)), fit.units)]
+
+    print(f"runs = {fit.count}")
+    for ratio, error_before, error_after in zip(RATIOS, before, after):
+        print(f"shape_{ratio:g}x_db = {error_after:.3f}  (from {error_before:.3f})")
+    print(f"f3db_mhz = {figures['f3db_hz'] / 1e6:.4f}")
+    print(f"peak_db = {figures['peak_db']:.4f}")
+    for (section, node), capacitance, side, units in zip(NODES, capacitances, sides, fit.units):
+        print(f"{section}_{node.lower()}_pf = {capacitance * 1e12:.3f}")
+        print(f"{section}_{node.lower()}_unit_um = {side:.2f}  ({len(units)} units)")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (sim.SimulationError, measure.MeasureError) as error:
+        sys.exit(f"channel_fit: {error}")
