@@ -77,13 +77,31 @@ class Signoff:
         return lines
 
 
-def corner_header(name, mismatch=False, seed=1):
-    """Kit libraries, temperature and supply of a corner of the locked limits."""
+CROSSING_VALUES = {"process": {"tt", "ss", "ff", "sf", "fs"}, "res": {"typ", "wcs", "bcs"},
+                   "cap": {"typ", "wcs", "bcs"}}
+CROSSING_KEYS = {"vdd", "temp", *CROSSING_VALUES}
+
+
+def corner_header(name, mismatch=False, seed=1, at=None):
+    """Kit libraries, temperature and supply of a corner of the locked limits.
+
+    at moves single keys of the corner (process, vdd, temp, res, cap) for a crossing run.
+    """
     require_file(LIMITS, "limits file")
     corners = {corner["name"]: corner for corner in tomllib.loads(LIMITS.read_text())["corner"]}
     if name not in corners:
         raise SimulationError(f"no corner {name!r} in {LIMITS.name}")
     corner = corners[name]
+    if at:
+        unknown = sorted(set(at) - CROSSING_KEYS)
+        if unknown:
+            raise SimulationError(f"crossing of corner {name!r} names unknown keys: {', '.join(unknown)}")
+        for key, allowed in CROSSING_VALUES.items():
+            if key in at and at[key] not in allowed:
+                raise SimulationError(f"crossing of corner {name!r}: {key} = {at[key]!r} is none of "
+                                      f"{', '.join(sorted(allowed))}")
+        corner = {**corner, **at}
+        name = name + " at " + ", ".join(f"{key}={value}" for key, value in sorted(at.items()))
     suffix = "_mismatch" if mismatch else ""
     res = {"wcs": "res_wcs", "bcs": "res_bcs"}.get(corner.get("res"), "res_typ")
     cap = {"wcs": "cap_wcs", "bcs": "cap_bcs"}.get(corner.get("cap"), "cap_typ")

@@ -51,3 +51,34 @@ def test_missing_kit_is_named(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(sim.SimulationError, match="kit model library"):
         sim.kit_models()
+
+
+# -----------------------------------------------------------------------------
+# crossings of a corner
+# -----------------------------------------------------------------------------
+
+@pytest.fixture
+def fake_kit(monkeypatch, tmp_path):
+    monkeypatch.setattr(sim, "kit_models", lambda: tmp_path)
+
+
+def test_corner_without_crossing_is_unchanged(fake_kit):
+    assert sim.corner_header("fast") == sim.corner_header("fast", at={})
+    header = "\n".join(sim.corner_header("fast"))
+    assert "mos_ff" in header and "res_bcs" in header and "cap_bcs" in header
+    assert ".temp -20" in header and ".param vdd=3.6" in header
+
+
+def test_crossing_moves_only_the_keys_it_names(fake_kit):
+    header = "\n".join(sim.corner_header("fast", at={"temp": 85, "vdd": 3.0}))
+    assert ".temp 85" in header and ".param vdd=3.0" in header
+    assert "mos_ff" in header and "res_bcs" in header and "cap_bcs" in header
+    header = "\n".join(sim.corner_header("slow", at={"res": "bcs", "cap": "bcs"}))
+    assert "mos_ss" in header and "res_bcs" in header and "cap_bcs" in header
+    assert ".temp 85" in header and ".param vdd=3.0" in header
+
+
+@pytest.mark.parametrize("at", [{"supply": 3.0}, {"res": "worst"}, {"process": "nokit"}])
+def test_crossing_with_unknown_key_or_value_fails(fake_kit, at):
+    with pytest.raises(sim.SimulationError, match="crossing"):
+        sim.corner_header("tt", at=at)
