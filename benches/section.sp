@@ -3,6 +3,7 @@ biquad_hq section alone, passband gain
 * section.sp : Q = 1.31 section driven like the channel's middle node
 * =============================================================================
 .include cells/bias_dac.spice
+.include cells/bota.spice
 
 .param code = 12
 .options method=gear reltol=1e-4 itl1=1000

@@ -9,28 +9,28 @@
 * The IBC pin doubles as the PMOS cascode gate. XRSHIFT drops I_IBC*R between
 * the mirror gate and IBC, and that drop is the drain room of every PMOS source.
 XRDIODE   VDD      src_d   VSS  rppd w=1u l=77u                      ; 0.2 V at 10 uA, sets mirror match
-XMDIODE   mid_d    pgate   src_d VDD   sg13_hv_pmos w=8u l=1.5u ng=1   ; unit source, 10 uA at Vov ~0.25 V
+XMDIODE   mid_d    pgate   src_d VDD   sg13_hv_pmos w=12u l=2.25u ng=1 ; unit source, 27 um2 on a quiet gate line for match
 XMDIODEC  pgate    IBC     mid_d mid_d sg13_hv_pmos w=6u l=1u ng=1     ; unit cascode, own well
 XRSHIFT   pgate    IBC     VSS  rppd w=0.5u l=105u                   ; 0.55 V at 10 uA, 0.27 V at 5 uA of drain room
 
 * sources into F (six units), Z and ZC (seven units)
 XRSRCF    VDD      src_f   VSS  rppd w=6u l=77u                      ; six unit resistors side by side
-XMSRCF    mid_f    pgate   src_f VDD   sg13_hv_pmos w=48u l=1.5u ng=6  ; six units, 72 um2 for i_z match
+XMSRCF    mid_f    pgate   src_f VDD   sg13_hv_pmos w=72u l=2.25u ng=6 ; six units, 162 um2 for i_z match
 XMCASF    F        IBC     mid_f mid_f sg13_hv_pmos w=36u l=1u ng=6    ; six unit cascodes
 
 XRSRCZ    VDD      src_z   VSS  rppd w=7u l=77u                      ; seven unit resistors side by side
-XMSRCZ    mid_z    pgate   src_z VDD   sg13_hv_pmos w=56u l=1.5u ng=7  ; seven units, Ib plus the shift current
+XMSRCZ    mid_z    pgate   src_z VDD   sg13_hv_pmos w=84u l=2.25u ng=7 ; seven units, Ib plus the shift current
 XMCASZ    Z        IBC     mid_z mid_z sg13_hv_pmos w=42u l=1u ng=7    ; output resistance for gain accuracy
 
 XRSRCZC   VDD      src_zc  VSS  rppd w=7u l=77u                      ; matches XRSRCZ
-XMSRCZC   mid_zc   pgate   src_zc VDD  sg13_hv_pmos w=56u l=1.5u ng=7  ; matches XMSRCZ
+XMSRCZC   mid_zc   pgate   src_zc VDD  sg13_hv_pmos w=84u l=2.25u ng=7 ; matches XMSRCZ
 XMCASZC   ZC       IBC     mid_zc mid_zc sg13_hv_pmos w=42u l=1u ng=7  ; cuts off when ZC is tied to VDD
 
 * ------------------------------------------------------------
 * Error amplifier
 * ------------------------------------------------------------
 XRTAIL    VDD      src_t   VSS  rppd w=1u l=77u                      ; unit resistor
-XMTAIL    tail     pgate   src_t VDD   sg13_hv_pmos w=8u l=1.5u ng=1   ; one unit, I_IBC tail
+XMTAIL    tail     pgate   src_t VDD   sg13_hv_pmos w=12u l=2.25u ng=1 ; one unit, I_IBC tail
 XMINF     LA       F       tail  tail  sg13_hv_pmos w=64u l=2u ng=8    ; weak inversion, 128 um2 for offset
 XMINREF   load_ea  VREF    tail  tail  sg13_hv_pmos w=64u l=2u ng=8    ; matches XMINF
 XMLOADD   load_ea  load_ea src_ld VSS  sg13_hv_nmos w=16u l=4u ng=2    ; 64 um2, degenerated for offset
@@ -49,22 +49,22 @@ XMCG      drain_cg LB      F     F     sg13_hv_pmos w=160u l=0.5u ng=8 ; weak in
 * ------------------------------------------------------------
 XMCASND   drain_cg ncasc   mid_md VSS  sg13_hv_nmos w=80u l=0.5u ng=8  ; 40 um2, small gate load on the shifted node
 XMMIRD    mid_md   drain_cg src_md VSS sg13_hv_nmos w=64u l=1.5u ng=4  ; 96 um2, short enough for the mirror pole
-XRMIRD    src_md   VSS     VSS  rppd w=4u l=31u                        ; 2 kohm, 0.14 V at Ib 60 uA plus shift
+XRMIRD    src_md   VSS     VSS  rppd w=8u l=62u                        ; 2 kohm, 0.14 V at Ib 60 uA plus shift, 8 um wide for match
 
 XMCASNZ   Z        ncasc   mid_mz VSS  sg13_hv_nmos w=80u l=0.5u ng=8   ; matches XMCASND
 XMMIRZ    mid_mz   drain_cg src_mz VSS sg13_hv_nmos w=64u l=1.5u ng=4  ; matches XMMIRD
-XRMIRZ    src_mz   VSS     VSS  rppd w=4u l=31u                     ; matches XRMIRD
+XRMIRZ    src_mz   VSS     VSS  rppd w=8u l=62.15u                  ; 0.25 % above XRMIRD, cancels the systematic Z error
 
 XMCASNZC  ZC       ncasc   mid_mzc VSS sg13_hv_nmos w=80u l=0.5u ng=8   ; matches XMCASND
 XMMIRZC   mid_mzc  drain_cg src_mzc VSS sg13_hv_nmos w=64u l=1.5u ng=4 ; matches XMMIRD
-XRMIRZC   src_mzc  VSS     VSS  rppd w=4u l=31u                     ; matches XRMIRD
+XRMIRZC   src_mzc  VSS     VSS  rppd w=8u l=62u                     ; matches XRMIRD
 
 * cascode gate shift
 * The cascode gates ride one I_IBC*R above the mirror input, so both the input
 * cascode and the bottom devices keep their drain room over the whole signal swing.
 * The shift current joins the mirror input, so the Z and ZC sources carry one unit more.
 XRSHIFTN  VDD      src_s   VSS  rppd w=1u l=77u                      ; unit resistor
-XMSHIFTN  mid_s    pgate   src_s VDD   sg13_hv_pmos w=8u l=1.5u ng=1   ; one unit, I_IBC
+XMSHIFTN  mid_s    pgate   src_s VDD   sg13_hv_pmos w=12u l=2.25u ng=1 ; one unit, I_IBC
 XMSHIFTNC ncasc    IBC     mid_s mid_s sg13_hv_pmos w=6u l=1u ng=1     ; unit cascode
 XRCASC    ncasc    drain_cg VSS rppd w=0.5u l=88u                      ; 0.46 V at 10 uA, between both headroom limits
 
@@ -73,4 +73,33 @@ XRCASC    ncasc    drain_cg VSS rppd w=0.5u l=88u                      ; 0.46 V 
 * mirror input pole. They leave the DC ratio and its matching untouched.
 XCLEADZ   src_mz   VSS     cap_cmim w=30u l=30u                      ; 1.35 pF, zero near the input pole
 XCLEADZC  src_mzc  VSS     cap_cmim w=30u l=30u                      ; matches XCLEADZ
+
+* ------------------------------------------------------------
+* Estimated wiring
+* ------------------------------------------------------------
+* local nets 5 fF, pair and mirror nodes 10 to 15 fF, gate lines by length
+XCWSD     src_d    VSS  cparasitic c=5f                      ; wire
+XCWMD     mid_d    VSS  cparasitic c=5f                      ; wire
+XCWPG     pgate    VSS  cparasitic c=40f                     ; wire, gate line to five sources
+XCWSF     src_f    VSS  cparasitic c=5f                      ; wire
+XCWMF     mid_f    VSS  cparasitic c=5f                      ; wire
+XCWSZ     src_z    VSS  cparasitic c=5f                      ; wire
+XCWMZ     mid_z    VSS  cparasitic c=5f                      ; wire
+XCWSZC    src_zc   VSS  cparasitic c=5f                      ; wire
+XCWMZC    mid_zc   VSS  cparasitic c=5f                      ; wire
+XCWST     src_t    VSS  cparasitic c=5f                      ; wire
+XCWTL     tail     VSS  cparasitic c=15f                     ; wire, pair common source
+XCWLE     load_ea  VSS  cparasitic c=15f                     ; wire, load gate line
+XCWSLD    src_ld   VSS  cparasitic c=5f                      ; wire
+XCWSLO    src_lo   VSS  cparasitic c=5f                      ; wire
+XCWDC     drain_cg VSS  cparasitic c=30f                     ; wire, mirror gate line of three rows
+XCWMMD    mid_md   VSS  cparasitic c=5f                      ; wire
+XCWSMD    src_md   VSS  cparasitic c=5f                      ; wire
+XCWMMZ    mid_mz   VSS  cparasitic c=5f                      ; wire
+XCWSMZ    src_mz   VSS  cparasitic c=10f                     ; wire, to the lead capacitor
+XCWMMZC   mid_mzc  VSS  cparasitic c=5f                      ; wire
+XCWSMZC   src_mzc  VSS  cparasitic c=10f                     ; wire, to the lead capacitor
+XCWSS     src_s    VSS  cparasitic c=5f                      ; wire
+XCWMS     mid_s    VSS  cparasitic c=5f                      ; wire
+XCWNC     ncasc    VSS  cparasitic c=25f                     ; wire, cascode gate line of three rows
 .ends cf
