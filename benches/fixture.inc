@@ -7,7 +7,10 @@
 * current. Iout is i(vload), positive out of IOUT into the load.
 
 * The channel's operating point needs gear and more iterations to converge.
+* KLU gives the same response as the default solver and solves the extracted
+* section with its coupling capacitors three times faster.
 .options method=gear reltol=1e-4 itl1=1000
+.options klu
 
 * code bits
 .param bit0 = {code - 2*floor(code/2)}

@@ -72,9 +72,27 @@ LZD zd vrefs 1
 VPD lad lbd dc 0 ac 0
 IPD 0 lbd dc 0 ac 0
 
+* case e: input follower of the Q = 0.54 section with the mixer at its 20 pF end
+* A second DAC with its own bias pin feeds it, because IC1 of the first
+* already biases case a. Its unused outputs go to the rails.
+IBIASE vbench ibiase 10u
+RBIASE ibiase 0 100meg
+XDACE ibiase code0 code1 code2 code3 code4 ite1 ite2 0 0 ice1 vdd vdd vdd vdd 0 bias_dac
+XCFE fe ze vdd lae lbe vref ice1 vdd 0 cf
+RMIXE fe vrefs 5k
+CMIXE fe 0 20p
+XOE1 ze fe xe1 vref ite1 vdd 0 bota
+XOE2 vref fe xe2 vref ite2 vdd 0 bota
+VXE1 xe1 vrefs 0
+VXE2 xe2 vrefs 0
+XCE ze 0 cap_cmim w=84.9u l=84.9u
+LZE ze vrefs 1
+VPE lae lbe dc 0 ac 0
+IPE 0 lbe dc 0 ac 0
+
 .control
 op
-foreach case a b c d
+foreach case a b c d e
   let f_mv = (v(f{$case}) - v(vref))*1e3
   let z_mv = (v(z{$case}) - v(vref))*1e3
   echo "f_offset_{$case}_mv = $&f_mv"
@@ -82,7 +100,7 @@ foreach case a b c d
 end
 
 set margins = ( )
-foreach case a b c d
+foreach case a b c d e
   alter @vp{$case}[acmag] = 1
   ac dec 40 1k 10g
   let tv = -v(la{$case})/v(lb{$case})

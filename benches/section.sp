@@ -7,6 +7,7 @@ biquad_hq section alone, passband gain
 
 .param code = 12
 .options method=gear reltol=1e-4 itl1=1000
+.options klu
 VDD vdd 0 {vdd}
 
 * code bits

@@ -68,8 +68,8 @@ XMQ4  IT4    VCP    NP4  NP4 sg13_hv_pmos w=32u l=1u  ng=4     ; cascode, 4 unit
 * -----------------------------------------------------------------------------
 * IC sinks
 * -----------------------------------------------------------------------------
-XMK1  NK1    VBN    VSS  VSS sg13_hv_nmos w=28u l=10u ng=28    ; IC1 10 uA, 28 units
-XML1  IC1    IBIAS  NK1  VSS sg13_hv_nmos w=28u l=1u  ng=28    ; cascode, 28 units
+XMK1  NK1    VBN    VSS  VSS sg13_hv_nmos w=21u l=10u ng=21    ; IC1 7.5 uA, 21 units, input follower at 45 uA
+XML1  IC1    IBIAS  NK1  VSS sg13_hv_nmos w=21u l=1u  ng=21    ; cascode, 21 units
 XMK2  NK2    VBN    VSS  VSS sg13_hv_nmos w=21u l=10u ng=21    ; IC2 7.5 uA, 21 units
 XML2  IC2    IBIAS  NK2  VSS sg13_hv_nmos w=21u l=1u  ng=21    ; cascode, 21 units
 XMK3  NK3    VBN    VSS  VSS sg13_hv_nmos w=14u l=10u ng=14    ; IC3 5 uA, 14 units

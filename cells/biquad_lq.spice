@@ -11,22 +11,22 @@ XCV2  VRL  VSS cap_cmim w=57.68u l=57.68u
 
 * first integrator
 XA    IN  Z1 HP IN F2  VRL IT1 IC1 VDD VSS zc_cfta
-XC1A  Z1  VSS cap_cmim w=51.68u l=51.68u                ; 2 units, 8.0 pF, ratio predistorted for loop delay
-XC1B  Z1  VSS cap_cmim w=51.68u l=51.68u
+XC1A  Z1  VSS cap_cmim w=39.11u l=39.11u                ; 2 units, 4.6 pF, fitted on the channel
+XC1B  Z1  VSS cap_cmim w=39.11u l=39.11u
 
 * second integrator
 XB    F2  Z2 BP IN OUT VRL IT2 IC2 VDD VSS zc_cfta
-XC2A  Z2  VSS cap_cmim w=66.31u l=66.31u              ; 6 units, 39.6 pF
-XC2B  Z2  VSS cap_cmim w=66.31u l=66.31u
-XC2C  Z2  VSS cap_cmim w=66.31u l=66.31u
-XC2D  Z2  VSS cap_cmim w=66.31u l=66.31u
-XC2E  Z2  VSS cap_cmim w=66.31u l=66.31u
-XC2F  Z2  VSS cap_cmim w=66.31u l=66.31u
+XC2A  Z2  VSS cap_cmim w=74.78u l=74.78u              ; 6 units, 50.4 pF
+XC2B  Z2  VSS cap_cmim w=74.78u l=74.78u
+XC2C  Z2  VSS cap_cmim w=74.78u l=74.78u
+XC2D  Z2  VSS cap_cmim w=74.78u l=74.78u
+XC2E  Z2  VSS cap_cmim w=74.78u l=74.78u
+XC2F  Z2  VSS cap_cmim w=74.78u l=74.78u
 
-* estimated wiring
-XCW1   Z1   VSS  cparasitic c=60f                     ; wire
-XCW2   Z2   VSS  cparasitic c=60f                     ; wire
-XCWF1  IN   VSS  cparasitic c=40f                     ; wire
-XCWF2  F2   VSS  cparasitic c=40f                     ; wire
+* estimated wiring, as extracted on the same nets of the drawn Q = 1.31 section
+XCW1   Z1   VSS  cparasitic c=600f                     ; wire
+XCW2   Z2   VSS  cparasitic c=460f                     ; wire
+XCWF1  IN   VSS  cparasitic c=560f                     ; wire
+XCWF2  F2   VSS  cparasitic c=380f                     ; wire
 
 .ends biquad_lq

@@ -26,52 +26,52 @@ XM4    TA   VREF TB   VSS sg13_hv_nmos w=22u l=1u ng=1     ; equal to XM3
 * PMOS loads and copies, side 1
 * ------------------------------------------------------------
 XR1    VDD  S1   VSS rppd w=4u l=98u                       ; 0.2 V at I_IT, 4 um wide for match
-XP1    C1   D1   S1   VDD sg13_hv_pmos w=30u l=0.96u ng=2   ; load diode, 29 um2, area set by match vs pole
+XP1    C1   D1   S1   VDD sg13_hv_pmos w=36.7u l=1.18u ng=2   ; load diode, 43 um2, area set by match vs pole
 XP1C   D1   CP   C1   VDD sg13_hv_pmos w=40u l=0.5u ng=4   ; wide-swing cascode, low Vdsat
 
 XR1A   VDD  S1A  VSS rppd w=4u l=98u                       ; equal to XR1
-XP1A   C1A  D1   S1A  VDD sg13_hv_pmos w=30u l=0.96u ng=2   ; copy to XP, equal to XP1
+XP1A   C1A  D1   S1A  VDD sg13_hv_pmos w=36.7u l=1.18u ng=2   ; copy to XP, equal to XP1
 XP1AC  XP   CP   C1A  VDD sg13_hv_pmos w=40u l=0.5u ng=4   ; equal to XP1C
 
 XR1B   VDD  S1B  VSS rppd w=4u l=98u                       ; equal to XR1
-XP1B   C1B  D1   S1B  VDD sg13_hv_pmos w=30u l=0.96u ng=2   ; copy to NMOS diode A, equal to XP1
+XP1B   C1B  D1   S1B  VDD sg13_hv_pmos w=36.7u l=1.18u ng=2   ; copy to NMOS diode A, equal to XP1
 XP1BC  GA   CP   C1B  VDD sg13_hv_pmos w=40u l=0.5u ng=4   ; equal to XP1C
 
 * ------------------------------------------------------------
 * PMOS loads and copies, side 2
 * ------------------------------------------------------------
 XR2    VDD  S2   VSS rppd w=4u l=98u                       ; equal to XR1
-XP2    C2   D2   S2   VDD sg13_hv_pmos w=30u l=0.96u ng=2   ; equal to XP1
+XP2    C2   D2   S2   VDD sg13_hv_pmos w=36.7u l=1.18u ng=2   ; equal to XP1
 XP2C   D2   CP   C2   VDD sg13_hv_pmos w=40u l=0.5u ng=4   ; equal to XP1C
 
 XR2A   VDD  S2A  VSS rppd w=4u l=98u                       ; equal to XR1
-XP2A   C2A  D2   S2A  VDD sg13_hv_pmos w=30u l=0.96u ng=2   ; copy to XN, equal to XP1
+XP2A   C2A  D2   S2A  VDD sg13_hv_pmos w=36.7u l=1.18u ng=2   ; copy to XN, equal to XP1
 XP2AC  XN   CP   C2A  VDD sg13_hv_pmos w=40u l=0.5u ng=4   ; equal to XP1C
 
 XR2B   VDD  S2B  VSS rppd w=4u l=98u                       ; equal to XR1
-XP2B   C2B  D2   S2B  VDD sg13_hv_pmos w=30u l=0.96u ng=2   ; copy to NMOS diode B, equal to XP1
+XP2B   C2B  D2   S2B  VDD sg13_hv_pmos w=36.7u l=1.18u ng=2   ; copy to NMOS diode B, equal to XP1
 XP2BC  GB   CP   C2B  VDD sg13_hv_pmos w=40u l=0.5u ng=4   ; equal to XP1C
 
 * ------------------------------------------------------------
 * NMOS mirror A, XN sink
 * ------------------------------------------------------------
 XRNA   SA   VSS  VSS rppd w=4u l=90u                       ; 0.18 V at I_IT, limited by the diode swing at 48 uA, 4 um wide
-XNA    EA   GA   SA   VSS sg13_hv_nmos w=22u l=2.2u ng=2   ; diode, 48 um2, long for overdrive and match, sets the pole
+XNA    EA   GA   SA   VSS sg13_hv_nmos w=27u l=2.7u ng=2   ; diode, 73 um2, long for overdrive and match, sets the pole
 XNAC   GA   CN   EA   VSS sg13_hv_nmos w=32u l=0.5u ng=4   ; wide-swing cascode, low Vdsat
 
 XRNAO  SAO  VSS  VSS rppd w=4u l=90u                       ; equal to XRNA
-XNAO   EAO  GA   SAO  VSS sg13_hv_nmos w=22u l=2.2u ng=2   ; copy, equal to XNA
+XNAO   EAO  GA   SAO  VSS sg13_hv_nmos w=27u l=2.7u ng=2   ; copy, equal to XNA
 XNAOC  XN   CN   EAO  VSS sg13_hv_nmos w=32u l=0.5u ng=4   ; equal to XNAC
 
 * ------------------------------------------------------------
 * NMOS mirror B, XP sink
 * ------------------------------------------------------------
 XRNB   SB   VSS  VSS rppd w=4u l=90u                       ; equal to XRNA
-XNB    EB   GB   SB   VSS sg13_hv_nmos w=22u l=2.2u ng=2   ; equal to XNA
+XNB    EB   GB   SB   VSS sg13_hv_nmos w=27u l=2.7u ng=2   ; equal to XNA
 XNBC   GB   CN   EB   VSS sg13_hv_nmos w=32u l=0.5u ng=4   ; equal to XNAC
 
 XRNBO  SBO  VSS  VSS rppd w=4u l=90u                       ; equal to XRNA
-XNBO   EBO  GB   SBO  VSS sg13_hv_nmos w=22u l=2.2u ng=2   ; equal to XNA
+XNBO   EBO  GB   SBO  VSS sg13_hv_nmos w=27u l=2.7u ng=2   ; equal to XNA
 XNBOC  XP   CN   EBO  VSS sg13_hv_nmos w=32u l=0.5u ng=4   ; equal to XNAC
 
 * ------------------------------------------------------------
@@ -95,37 +95,37 @@ XRBN   SBN  VSS  VSS rppd w=1u l=310u                      ; 0.54 V at I_IT / 5,
 * ------------------------------------------------------------
 * Estimated wiring
 * ------------------------------------------------------------
-* local nets 5 fF, pair and mirror nodes 10 fF, gate lines by length
-XCWTA  TA   VSS  cparasitic c=10f                      ; wire, pair source
-XCWTB  TB   VSS  cparasitic c=10f                      ; wire, pair source
-XCWD1  D1   VSS  cparasitic c=20f                      ; wire, gate line to three loads
-XCWD2  D2   VSS  cparasitic c=20f                      ; wire, gate line to three loads
-XCWS1  S1   VSS  cparasitic c=5f                       ; wire
-XCWC1  C1   VSS  cparasitic c=5f                       ; wire
-XCWS1A S1A  VSS  cparasitic c=5f                       ; wire
-XCWC1A C1A  VSS  cparasitic c=5f                       ; wire
-XCWS1B S1B  VSS  cparasitic c=5f                       ; wire
-XCWC1B C1B  VSS  cparasitic c=5f                       ; wire
-XCWS2  S2   VSS  cparasitic c=5f                       ; wire
-XCWC2  C2   VSS  cparasitic c=5f                       ; wire
-XCWS2A S2A  VSS  cparasitic c=5f                       ; wire
-XCWC2A C2A  VSS  cparasitic c=5f                       ; wire
-XCWS2B S2B  VSS  cparasitic c=5f                       ; wire
-XCWC2B C2B  VSS  cparasitic c=5f                       ; wire
-XCWGA  GA   VSS  cparasitic c=15f                      ; wire, crosses to mirror A
-XCWGB  GB   VSS  cparasitic c=15f                      ; wire, crosses to mirror B
-XCWSA  SA   VSS  cparasitic c=5f                       ; wire
-XCWEA  EA   VSS  cparasitic c=5f                       ; wire
-XCWSAO SAO  VSS  cparasitic c=5f                       ; wire
-XCWEAO EAO  VSS  cparasitic c=5f                       ; wire
-XCWSB  SB   VSS  cparasitic c=5f                       ; wire
-XCWEB  EB   VSS  cparasitic c=5f                       ; wire
-XCWSBO SBO  VSS  cparasitic c=5f                       ; wire
-XCWEBO EBO  VSS  cparasitic c=5f                       ; wire
-XCWCP  CP   VSS  cparasitic c=20f                      ; wire, cascode gate line of six
-XCWSBP SBP  VSS  cparasitic c=5f                       ; wire
-XCWPG  PG   VSS  cparasitic c=5f                       ; wire
-XCWCN  CN   VSS  cparasitic c=15f                      ; wire, cascode gate line of four
-XCWSBN SBN  VSS  cparasitic c=5f                       ; wire
+* each net as extracted from the drawn Q = 1.31 section, rounded to 5 fF
+XCWTA  TA   VSS  cparasitic c=100f            ; wire
+XCWTB  TB   VSS  cparasitic c=100f            ; wire
+XCWD1  D1   VSS  cparasitic c=160f            ; wire
+XCWD2  D2   VSS  cparasitic c=165f            ; wire
+XCWS1  S1   VSS  cparasitic c=65f             ; wire
+XCWC1  C1   VSS  cparasitic c=60f             ; wire
+XCWS1A S1A  VSS  cparasitic c=75f             ; wire
+XCWC1A C1A  VSS  cparasitic c=75f             ; wire
+XCWS1B S1B  VSS  cparasitic c=70f             ; wire
+XCWC1B C1B  VSS  cparasitic c=75f             ; wire
+XCWS2  S2   VSS  cparasitic c=75f             ; wire
+XCWC2  C2   VSS  cparasitic c=80f             ; wire
+XCWS2A S2A  VSS  cparasitic c=75f             ; wire
+XCWC2A C2A  VSS  cparasitic c=75f             ; wire
+XCWS2B S2B  VSS  cparasitic c=60f             ; wire
+XCWC2B C2B  VSS  cparasitic c=70f             ; wire
+XCWGA  GA   VSS  cparasitic c=145f            ; wire
+XCWGB  GB   VSS  cparasitic c=145f            ; wire
+XCWSA  SA   VSS  cparasitic c=70f             ; wire
+XCWEA  EA   VSS  cparasitic c=65f             ; wire
+XCWSAO SAO  VSS  cparasitic c=80f             ; wire
+XCWEAO EAO  VSS  cparasitic c=75f             ; wire
+XCWSB  SB   VSS  cparasitic c=80f             ; wire
+XCWEB  EB   VSS  cparasitic c=75f             ; wire
+XCWSBO SBO  VSS  cparasitic c=65f             ; wire
+XCWEBO EBO  VSS  cparasitic c=75f             ; wire
+XCWCP  CP   VSS  cparasitic c=125f            ; wire
+XCWSBP SBP  VSS  cparasitic c=35f             ; wire
+XCWPG  PG   VSS  cparasitic c=60f             ; wire
+XCWCN  CN   VSS  cparasitic c=75f             ; wire
+XCWSBN SBN  VSS  cparasitic c=60f             ; wire
 
 .ends bota

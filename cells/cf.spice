@@ -11,7 +11,7 @@
 XRDIODE   VDD      src_d   VSS  rppd w=1u l=77u                      ; 0.2 V at 10 uA, sets mirror match
 XMDIODE   mid_d    pgate   src_d VDD   sg13_hv_pmos w=12u l=2.25u ng=1 ; unit source, 27 um2 on a quiet gate line for match
 XMDIODEC  pgate    IBC     mid_d mid_d sg13_hv_pmos w=6u l=1u ng=1     ; unit cascode, own well
-XRSHIFT   pgate    IBC     VSS  rppd w=0.5u l=105u                   ; 0.55 V at 10 uA, 0.27 V at 5 uA of drain room
+XRSHIFT   pgate    IBC     VSS  rppd w=0.5u l=105u                   ; 0.41 V at 7.5 uA, 0.27 V at 5 uA of drain room
 
 * sources into F (six units), Z and ZC (seven units)
 XRSRCF    VDD      src_f   VSS  rppd w=6u l=77u                      ; six unit resistors side by side
@@ -37,7 +37,7 @@ XMLOADD   load_ea  load_ea src_ld VSS  sg13_hv_nmos w=16u l=4u ng=2    ; 64 um2,
 XRLOADD   src_ld   VSS     VSS  rppd w=1u l=115u                     ; 0.15 V at 5 uA
 XMLOADO   LA       load_ea src_lo VSS  sg13_hv_nmos w=16u l=4u ng=2    ; matches XMLOADD
 XRLOADO   src_lo   VSS     VSS  rppd w=1u l=115u                     ; matches XRLOADD
-XCCOMP    LA       VSS     cap_cmim w=33u l=33u                      ; 1.6 pF, crossing below the F pole with 20 pF
+XCCOMP    LA       VSS     cap_cmim w=49.5u l=49.5u                  ; 3.6 pF, crossing below the F pole with a 20 pF mixer
 
 * ------------------------------------------------------------
 * Common-gate device
@@ -49,15 +49,18 @@ XMCG      drain_cg LB      F     F     sg13_hv_pmos w=160u l=0.5u ng=8 ; weak in
 * ------------------------------------------------------------
 XMCASND   drain_cg ncasc   mid_md VSS  sg13_hv_nmos w=80u l=0.5u ng=8  ; 40 um2, small gate load on the shifted node
 XMMIRD    mid_md   drain_cg src_md VSS sg13_hv_nmos w=64u l=1.5u ng=4  ; 96 um2, short enough for the mirror pole
-XRMIRD    src_md   VSS     VSS  rppd w=8u l=62u                        ; 2 kohm, 0.14 V at Ib 60 uA plus shift, 8 um wide for match
+XRMIRD    src_md   VSS     VSS  rppd w=8u l=62u                        ; 2 kohm, 0.1 V at Ib 45 uA plus shift, 8 um wide for match
 
 XMCASNZ   Z        ncasc   mid_mz VSS  sg13_hv_nmos w=80u l=0.5u ng=8   ; matches XMCASND
 XMMIRZ    mid_mz   drain_cg src_mz VSS sg13_hv_nmos w=64u l=1.5u ng=4  ; matches XMMIRD
-XRMIRZ    src_mz   VSS     VSS  rppd w=8u l=62.15u                  ; 0.25 % above XRMIRD, cancels the systematic Z error
+XRMIRZ    src_mz   VSS     VSS  rppd w=8u l=62.08u                  ; 0.13 % above XRMIRD, nominal output +0.1 uA
 
 XMCASNZC  ZC       ncasc   mid_mzc VSS sg13_hv_nmos w=80u l=0.5u ng=8   ; matches XMCASND
 XMMIRZC   mid_mzc  drain_cg src_mzc VSS sg13_hv_nmos w=64u l=1.5u ng=4 ; matches XMMIRD
 XRMIRZC   src_mzc  VSS     VSS  rppd w=8u l=62u                     ; matches XRMIRD
+
+* XRMIRZ sets the nominal output about 0.1 uA high, because mismatch moves the
+* mean of the output about 0.1 uA low (200 block samples at tt, seeds 101 to 300).
 
 * cascode gate shift
 * The cascode gates ride one I_IBC*R above the mirror input, so both the input
@@ -66,7 +69,7 @@ XRMIRZC   src_mzc  VSS     VSS  rppd w=8u l=62u                     ; matches XR
 XRSHIFTN  VDD      src_s   VSS  rppd w=1u l=77u                      ; unit resistor
 XMSHIFTN  mid_s    pgate   src_s VDD   sg13_hv_pmos w=12u l=2.25u ng=1 ; one unit, I_IBC
 XMSHIFTNC ncasc    IBC     mid_s mid_s sg13_hv_pmos w=6u l=1u ng=1     ; unit cascode
-XRCASC    ncasc    drain_cg VSS rppd w=0.5u l=88u                      ; 0.46 V at 10 uA, between both headroom limits
+XRCASC    ncasc    drain_cg VSS rppd w=0.5u l=117u                     ; 0.46 V at 7.5 uA, between both headroom limits
 
 * output lead
 * The caps bypass only the output degeneration, so their zero cancels the
@@ -77,29 +80,29 @@ XCLEADZC  src_mzc  VSS     cap_cmim w=30u l=30u                      ; matches X
 * ------------------------------------------------------------
 * Estimated wiring
 * ------------------------------------------------------------
-* local nets 5 fF, pair and mirror nodes 10 to 15 fF, gate lines by length
-XCWSD     src_d    VSS  cparasitic c=5f                      ; wire
-XCWMD     mid_d    VSS  cparasitic c=5f                      ; wire
-XCWPG     pgate    VSS  cparasitic c=40f                     ; wire, gate line to five sources
-XCWSF     src_f    VSS  cparasitic c=5f                      ; wire
-XCWMF     mid_f    VSS  cparasitic c=5f                      ; wire
-XCWSZ     src_z    VSS  cparasitic c=5f                      ; wire
-XCWMZ     mid_z    VSS  cparasitic c=5f                      ; wire
-XCWSZC    src_zc   VSS  cparasitic c=5f                      ; wire
-XCWMZC    mid_zc   VSS  cparasitic c=5f                      ; wire
-XCWST     src_t    VSS  cparasitic c=5f                      ; wire
-XCWTL     tail     VSS  cparasitic c=15f                     ; wire, pair common source
-XCWLE     load_ea  VSS  cparasitic c=15f                     ; wire, load gate line
-XCWSLD    src_ld   VSS  cparasitic c=5f                      ; wire
-XCWSLO    src_lo   VSS  cparasitic c=5f                      ; wire
-XCWDC     drain_cg VSS  cparasitic c=30f                     ; wire, mirror gate line of three rows
-XCWMMD    mid_md   VSS  cparasitic c=5f                      ; wire
-XCWSMD    src_md   VSS  cparasitic c=5f                      ; wire
-XCWMMZ    mid_mz   VSS  cparasitic c=5f                      ; wire
-XCWSMZ    src_mz   VSS  cparasitic c=10f                     ; wire, to the lead capacitor
-XCWMMZC   mid_mzc  VSS  cparasitic c=5f                      ; wire
-XCWSMZC   src_mzc  VSS  cparasitic c=10f                     ; wire, to the lead capacitor
-XCWSS     src_s    VSS  cparasitic c=5f                      ; wire
-XCWMS     mid_s    VSS  cparasitic c=5f                      ; wire
-XCWNC     ncasc    VSS  cparasitic c=25f                     ; wire, cascode gate line of three rows
+* each net as extracted from the drawn Q = 1.31 section, rounded to 5 fF
+XCWSD     src_d    VSS  cparasitic c=75f             ; wire
+XCWMD     mid_d    VSS  cparasitic c=60f             ; wire
+XCWPG     pgate    VSS  cparasitic c=225f            ; wire
+XCWSF     src_f    VSS  cparasitic c=140f            ; wire
+XCWMF     mid_f    VSS  cparasitic c=100f            ; wire
+XCWSZ     src_z    VSS  cparasitic c=175f            ; wire
+XCWMZ     mid_z    VSS  cparasitic c=115f            ; wire
+XCWSZC    src_zc   VSS  cparasitic c=170f            ; wire
+XCWMZC    mid_zc   VSS  cparasitic c=120f            ; wire
+XCWST     src_t    VSS  cparasitic c=100f            ; wire
+XCWTL     tail     VSS  cparasitic c=145f            ; wire
+XCWLE     load_ea  VSS  cparasitic c=135f            ; wire
+XCWSLD    src_ld   VSS  cparasitic c=85f             ; wire
+XCWSLO    src_lo   VSS  cparasitic c=95f             ; wire
+XCWDC     drain_cg VSS  cparasitic c=205f            ; wire
+XCWMMD    mid_md   VSS  cparasitic c=115f            ; wire
+XCWSMD    src_md   VSS  cparasitic c=115f            ; wire
+XCWMMZ    mid_mz   VSS  cparasitic c=120f            ; wire
+XCWSMZ    src_mz   VSS  cparasitic c=180f            ; wire
+XCWMMZC   mid_mzc  VSS  cparasitic c=115f            ; wire
+XCWSMZC   src_mzc  VSS  cparasitic c=175f            ; wire
+XCWSS     src_s    VSS  cparasitic c=95f             ; wire
+XCWMS     mid_s    VSS  cparasitic c=70f             ; wire
+XCWNC     ncasc    VSS  cparasitic c=140f            ; wire
 .ends cf

@@ -14,7 +14,8 @@ specification and the locked limits before any circuit was drawn, hunting for
 cases that would fail at the worst corner with real loads. A second reading of
 the plan added four more cases. Each case below was worked through by hand
 against the plan's own numbers and the kit's model files. No limit was eased to
-close a case.
+close a case. A review of the first landing added the cases L1 to L4, each shown
+by a run of the landed channel.
 
 2. Findings
 ===========
@@ -128,3 +129,41 @@ the bench or run that covers it.
        margin is 75 mV at tt, 59 mV at slow and 97 mV at cold against the 100 mV
        aimed for, so
        the case stays open on the pending list (crossings).
+   * - L1
+     - The offset row had no margin. 40 samples read 3 sigma of 2.41 uA at tt and
+       2.65 uA at fast against 2.5 uA, and the nominal run showed a systematic
+       +0.18 to +0.27 uA that the row (3 sigma about the mean) leaves out.
+     - serious
+     - Larger and wider-degenerated follower and OTA mirrors, the input follower
+       at 45 uA, and the follower's Z mirror trimmed against its systematic error.
+       The offset breakdown by block and device group is kept as a record.
+     - ``idle`` (row offset at tt, project rows offset_corners at slow, fast and
+       cold and offset_systematic at every corner); ``tools/offset_breakdown.py``.
+   * - L2
+     - The transition band fell 3.4, 4.3 and 3.4 dB short of the fourth-order
+       prototype at 2, 3 and 4 times f-3dB, also with an ideal source in place of
+       the mixer. The capacitors had been set from a complex fit of each section,
+       which follows the loop delay's phase, not the magnitude.
+     - serious
+     - The capacitors are fitted on the magnitude of the whole channel from 0.5 to
+       4 times f-3dB (``tools/channel_fit.py``), on the extracted Q = 1.31 section.
+     - ``trim`` (project rows response_shape_2x and response_shape_4x, every
+       corner).
+   * - L3
+     - The inner nodes of cf and bota carried no estimated wire load. 25 fF on
+       each inner node moved f-3dB by +2.2 %.
+     - moderate
+     - Estimates by net kind on every inner node. The drawn section runs as its
+       extracted layout, and the estimates are compared with its extracted net
+       capacitances.
+     - Every bench of ``signoff/bbf.toml``.
+   * - L4
+     - The operating points of ``ac`` and ``idle`` were said to converge only
+       through ngspice's transient fallback, which could leave a wrong state.
+     - moderate
+     - Runs show the operating point found by dynamic gmin stepping at every
+       corner. ``.nodeset`` on the integrating nodes did not make plain Newton
+       iteration converge, so the power-up bench compares that state with the one
+       reached by ramping the supply.
+     - ``powerup`` (project rows powerup_state and powerup_supply).
+

@@ -11,9 +11,9 @@ file mkdir build/layout
 # -----------------------------------------------------------------------------
 # MIM array of C1 and C2
 # -----------------------------------------------------------------------------
-set mim_unit      28.0             ;# side of one square unit, um
-set mim_rows      8                ;# units in each column
-set mim_columns   {D C1 C2 C2 C1 D} ;# C1 (Z1), C2 (Z2) or D (dummy, VSS)
+set mim_unit      27.49            ;# side of one square unit, um
+set mim_rows      4                ;# units in each column
+set mim_columns   {D C1 C2 C1 C2 C1 C2 C1 C2 C1 D} ;# C1 (Z1), C2 (Z2) or D (dummy, VSS), 5 to 4 about the centre
 
 # -----------------------------------------------------------------------------
 # Device sizes
@@ -34,34 +34,34 @@ device bota XM2    nmos {D2 VREF TB VSS}    64   1    4
 device bota XM3    nmos {TA IN TB VSS}      22   1    1
 device bota XM4    nmos {TA VREF TB VSS}    22   1    1
 device bota XR1    rppd {VDD S1 VSS}        4    98
-device bota XP1    pmos {C1 D1 S1 VDD}      30   0.96 2
+device bota XP1    pmos {C1 D1 S1 VDD}      36.7   1.18 2
 device bota XP1C   pmos {D1 CP C1 VDD}      40   0.5  4
 device bota XR1A   rppd {VDD S1A VSS}       4    98
-device bota XP1A   pmos {C1A D1 S1A VDD}    30   0.96 2
+device bota XP1A   pmos {C1A D1 S1A VDD}    36.7   1.18 2
 device bota XP1AC  pmos {XP CP C1A VDD}     40   0.5  4
 device bota XR1B   rppd {VDD S1B VSS}       4    98
-device bota XP1B   pmos {C1B D1 S1B VDD}    30   0.96 2
+device bota XP1B   pmos {C1B D1 S1B VDD}    36.7   1.18 2
 device bota XP1BC  pmos {GA CP C1B VDD}     40   0.5  4
 device bota XR2    rppd {VDD S2 VSS}        4    98
-device bota XP2    pmos {C2 D2 S2 VDD}      30   0.96 2
+device bota XP2    pmos {C2 D2 S2 VDD}      36.7   1.18 2
 device bota XP2C   pmos {D2 CP C2 VDD}      40   0.5  4
 device bota XR2A   rppd {VDD S2A VSS}       4    98
-device bota XP2A   pmos {C2A D2 S2A VDD}    30   0.96 2
+device bota XP2A   pmos {C2A D2 S2A VDD}    36.7   1.18 2
 device bota XP2AC  pmos {XN CP C2A VDD}     40   0.5  4
 device bota XR2B   rppd {VDD S2B VSS}       4    98
-device bota XP2B   pmos {C2B D2 S2B VDD}    30   0.96 2
+device bota XP2B   pmos {C2B D2 S2B VDD}    36.7   1.18 2
 device bota XP2BC  pmos {GB CP C2B VDD}     40   0.5  4
 device bota XRNA   rppd {SA VSS VSS}        4    90
-device bota XNA    nmos {EA GA SA VSS}      22   2.2  2
+device bota XNA    nmos {EA GA SA VSS}      27   2.7  2
 device bota XNAC   nmos {GA CN EA VSS}      32   0.5  4
 device bota XRNAO  rppd {SAO VSS VSS}       4    90
-device bota XNAO   nmos {EAO GA SAO VSS}    22   2.2  2
+device bota XNAO   nmos {EAO GA SAO VSS}    27   2.7  2
 device bota XNAOC  nmos {XN CN EAO VSS}     32   0.5  4
 device bota XRNB   rppd {SB VSS VSS}        4    90
-device bota XNB    nmos {EB GB SB VSS}      22   2.2  2
+device bota XNB    nmos {EB GB SB VSS}      27   2.7  2
 device bota XNBC   nmos {GB CN EB VSS}      32   0.5  4
 device bota XRNBO  rppd {SBO VSS VSS}       4    90
-device bota XNBO   nmos {EBO GB SBO VSS}    22   2.2  2
+device bota XNBO   nmos {EBO GB SBO VSS}    27   2.7  2
 device bota XNBOC  nmos {XP CN EBO VSS}     32   0.5  4
 device bota XMB    nmos {CP IT VSS VSS}     3.2  2    1
 device bota XRBP   rppd {VDD SBP VSS}       1    332
@@ -94,21 +94,21 @@ device cf XMLOADD   nmos {load_ea load_ea src_ld VSS} 16   4    2
 device cf XRLOADD   rppd {src_ld VSS VSS}             1    115
 device cf XMLOADO   nmos {LA load_ea src_lo VSS}      16   4    2
 device cf XRLOADO   rppd {src_lo VSS VSS}             1    115
-device cf XCCOMP    cmim {LA VSS}                     33   33
+device cf XCCOMP    cmim {LA VSS}                     49.5   49.5
 device cf XMCG      pmos {drain_cg LB F F}            160  0.5  8
 device cf XMCASND   nmos {drain_cg ncasc mid_md VSS}  80   0.5  8
 device cf XMMIRD    nmos {mid_md drain_cg src_md VSS} 64   1.5  4
 device cf XRMIRD    rppd {src_md VSS VSS}             8    62
 device cf XMCASNZ   nmos {Z ncasc mid_mz VSS}         80   0.5  8
 device cf XMMIRZ    nmos {mid_mz drain_cg src_mz VSS} 64   1.5  4
-device cf XRMIRZ    rppd {src_mz VSS VSS}             8    62.15
+device cf XRMIRZ    rppd {src_mz VSS VSS}             8    62.08
 device cf XMCASNZC  nmos {ZC ncasc mid_mzc VSS}       80   0.5  8
 device cf XMMIRZC   nmos {mid_mzc drain_cg src_mzc VSS} 64   1.5  4
 device cf XRMIRZC   rppd {src_mzc VSS VSS}            8    62
 device cf XRSHIFTN  rppd {VDD src_s VSS}              1    77
 device cf XMSHIFTN  pmos {mid_s pgate src_s VDD}      12   2.25 1
 device cf XMSHIFTNC pmos {ncasc IBC mid_s mid_s}      6    1    1
-device cf XRCASC    rppd {ncasc drain_cg VSS}         0.5  88
+device cf XRCASC    rppd {ncasc drain_cg VSS}         0.5  117
 device cf XCLEADZ   cmim {src_mz VSS}                 30   30
 device cf XCLEADZC  cmim {src_mzc VSS}                30   30
 

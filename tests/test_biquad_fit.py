@@ -45,3 +45,19 @@ def test_complex_fit_reads_a_delay_as_another_section():
     delayed = section(2e6, 1.3066) * np.exp(-2j * np.pi * FREQ * 15e-9)
     _, _, q_fit = biquad_fit.fit(FREQ, delayed)
     assert abs(q_fit / 1.3066 - 1) > 0.05
+
+
+def test_mim_units_read_from_cell_file_and_extracted_netlist(tmp_path):
+    (tmp_path / "biquad_hq.spice").write_text(
+        "XC1U0 Z1 VSS cap_cmim w=28.00u l=28.00u ; unit\n"
+        "X8 z1 VSS cap_cmim l=30u w=30u\n"
+        "X9 z2 VSS cap_cmim l=26u w=26u\n"
+        "X10 z1 VSS cap_cmim l=20u w=40u\n")
+    assert biquad_fit.mim_units(tmp_path, "biquad_hq", "Z1") == [28.0, 30.0]
+    assert biquad_fit.mim_units(tmp_path, "biquad_hq", "Z2") == [26.0]
+
+
+def test_mim_units_missing_fail(tmp_path):
+    (tmp_path / "biquad_hq.spice").write_text("X8 z3 VSS cap_cmim l=30u w=30u\n")
+    with pytest.raises(biquad_fit.measure.MeasureError):
+        biquad_fit.mim_units(tmp_path, "biquad_hq", "Z1")

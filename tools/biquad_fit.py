@@ -87,10 +87,16 @@ def mim_side(capacitance):
     return (-edge + math.sqrt(edge ** 2 + 4 * MIM_AREA * capacitance)) / (2 * MIM_AREA)
 
 
+def mim_pattern(node):
+    """A square MIM unit from node to VSS, in a cell file or an extracted netlist (w and l either way round)."""
+    return re.compile(rf"^(X\S+\s+{node}\s+VSS\s+cap_cmim\s+)(?:w=([\d.]+)u\s+l=\2u|l=([\d.]+)u\s+w=\3u)",
+                      re.M | re.I)
+
+
 def mim_units(cells, section, node):
     """Unit sides (um) of the square MIMs on node Z1 or Z2 of a section."""
     text = (pathlib.Path(cells) / f"{section}.spice").read_text()
-    sides = re.findall(rf"^X\w+\s+{node}\s+VSS\s+cap_cmim\s+w=([\d.]+)u\s+l=\1u", text, re.M)
+    sides = [first or second for _, first, second in mim_pattern(node).findall(text)]
     if not sides:
         raise measure.MeasureError(f"no square MIM units on {node} in {section}")
     return [float(side) for side in sides]

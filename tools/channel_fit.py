@@ -16,7 +16,6 @@ where they are entered by hand.
 import argparse
 import math
 import pathlib
-import re
 import shutil
 import sys
 
@@ -26,32 +25,41 @@ from scipy.optimize import least_squares
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from bbf import channel, measure, sim  # noqa: E402
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from biquad_fit import mim, mim_side, mim_units  # noqa: E402
+from biquad_fit import mim, mim_pattern, mim_side, mim_units  # noqa: E402
 
 NODES = [("biquad_lq", "Z1"), ("biquad_lq", "Z2"), ("biquad_hq", "Z1"), ("biquad_hq", "Z2")]
 RATIOS = [0.5, 0.8, 1.25, 1.5, 2.0, 3.0, 4.0]
+WEIGHTS = [1.0, 1.0, 1.0, 1.0, 2.0, 1.0, 2.0]  # the shape rows are held at 2 and 4 times f-3dB
 TARGET_HZ = 2e6
 CORNER_WEIGHT = 20.0        # dB of residual per decade of f-3dB error
 
 
-def write_cells(source, folder, sides):
-    """Copies of the cell files with the MIM unit sides of each node replaced."""
+def copy_cells(source, folder, section_netlist=None):
+    """The cell files, with an extracted netlist of biquad_hq in place of its schematic."""
     folder.mkdir(parents=True, exist_ok=True)
     for path in pathlib.Path(source).glob("*.spice"):
         shutil.copy(path, folder / path.name)
+    if section_netlist:
+        shutil.copy(sim.require_file(section_netlist, "extracted biquad_hq netlist"), folder / "biquad_hq.spice")
+
+
+def write_sides(folder, sides):
+    """Replace the MIM unit sides of each node in the copies."""
     for (section, node), side in zip(NODES, sides):
         path = folder / f"{section}.spice"
-        pattern = re.compile(rf"^(X\w+\s+{node}\s+VSS\s+cap_cmim\s+)w=[\d.]+u\s+l=[\d.]+u", re.M)
-        text, count = pattern.subn(lambda match: f"{match.group(1)}w={side:.2f}u l={side:.2f}u", path.read_text())
+        text, count = mim_pattern(node).subn(lambda match: f"{match.group(1)}w={side:.2f}u l={side:.2f}u",
+                                             path.read_text())
         if count == 0:
             raise measure.MeasureError(f"no MIM units on {node} in {path}")
         path.write_text(text)
 
 
 class Channel:
-    def __init__(self, corner, code, cells, folder, tied=()):
-        self.corner, self.code, self.cells, self.folder = corner, code, cells, folder
-        self.units = [mim_units(cells, section, node) for section, node in NODES]
+    def __init__(self, corner, code, cells, folder, tied=(), section_netlist=None):
+        self.corner, self.code, self.folder = corner, code, folder
+        self.trial = folder / "cells"
+        copy_cells(cells, self.trial, section_netlist)
+        self.units = [mim_units(self.trial, section, node) for section, node in NODES]
         self.tied = set(tied)
         self.count = 0
 
@@ -71,9 +79,8 @@ class Channel:
 
     def response(self, parameters):
         sides = [mim_side(unit) for unit in self.unit_capacitances(parameters)]
-        trial = self.folder / "cells"
-        write_cells(self.cells, trial, sides)
-        run = sim.Local(self.corner, self.folder, cells=trial)
+        write_sides(self.trial, sides)
+        run = sim.Local(self.corner, self.folder, cells=self.trial)
         self.count += 1
         return channel.responses(run, [self.code], name="fit")[self.code], sides
 
@@ -81,7 +88,8 @@ class Channel:
         figures, _ = self.response(np.exp(log_units))
         table = measure.read_table(self.folder / f"fit_code{self.code}", 2)
         relative = table[:, 1] - figures["gain_db"]
-        shape = [measure.shape_error_db(table[:, 0], relative, figures["f3db_hz"], ratio) for ratio in RATIOS]
+        shape = [weight * measure.shape_error_db(table[:, 0], relative, figures["f3db_hz"], ratio)
+                 for ratio, weight in zip(RATIOS, WEIGHTS)]
         corner = CORNER_WEIGHT * math.log10(figures["f3db_hz"] / TARGET_HZ)
         return np.array(shape + [corner])
 
@@ -91,14 +99,17 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--code", type=int, default=12)
     parser.add_argument("--cells", default=str(sim.ROOT / "cells"), help="folder of the cell files to start from")
+    parser.add_argument("--out", default=None, help="run folder (default build/channel_fit/CORNER)")
+    parser.add_argument("--section-netlist", default=None,
+                        help="extracted biquad_hq netlist to use in place of its schematic")
     parser.add_argument("--tie", nargs="*", default=["biquad_hq"], choices=["biquad_lq", "biquad_hq"],
                         help="sections whose C1 and C2 share one unit size, so the unit counts fix the ratio")
     parser.add_argument("--evaluations", type=int, default=12,
                         help="most solver steps; each also takes one channel run per free unit size")
     args = parser.parse_args()
 
-    folder = sim.ROOT / "build" / "channel_fit" / args.corner
-    fit = Channel(args.corner, args.code, pathlib.Path(args.cells), folder, args.tie)
+    folder = pathlib.Path(args.out) if args.out else sim.ROOT / "build" / "channel_fit" / args.corner
+    fit = Channel(args.corner, args.code, pathlib.Path(args.cells), folder, args.tie, args.section_netlist)
     start = np.log(fit.start())
     before = fit.residual(start)
     result = least_squares(fit.residual, start, diff_step=0.01, max_nfev=args.evaluations)
@@ -107,8 +118,8 @@ def main():
     capacitances = [unit * len(units) for unit, units in zip(fit.unit_capacitances(np.exp(result.x)), fit.units)]
 
     print(f"runs = {fit.count}")
-    for ratio, error_before, error_after in zip(RATIOS, before, after):
-        print(f"shape_{ratio:g}x_db = {error_after:.3f}  (from {error_before:.3f})")
+    for ratio, weight, error_before, error_after in zip(RATIOS, WEIGHTS, before, after):
+        print(f"shape_{ratio:g}x_db = {error_after / weight:.3f}  (from {error_before / weight:.3f})")
     print(f"f3db_mhz = {figures['f3db_hz'] / 1e6:.4f}")
     print(f"peak_db = {figures['peak_db']:.4f}")
     for (section, node), capacitance, side, units in zip(NODES, capacitances, sides, fit.units):

@@ -8,11 +8,11 @@ cf_ac : current follower input impedance, current gain, bandwidth and delay
 VREFS     vrefs    0        {vdd/2}
 
 * ------------------------------------------------------------
-* Input case, Ib 60 uA, mixer Norton source with 5 kohm, 5 pF
+* Input case, Ib 45 uA, mixer Norton source with 5 kohm, 5 pF
 * ------------------------------------------------------------
 VDDIN     vddin    0        {vdd}
 RREFIN    vrefs    vrefin   1k
-IBCIN     ibcin    0        10u
+IBCIN     ibcin    0        7.5u
 IMIXIN    vrefs    fin      dc 0 ac 1
 RMIXIN    fin      vrefs    5k
 CMIXIN    fin      0        5p
@@ -44,7 +44,7 @@ XI30      fpin_i30 zpin_i30 vddi30 lai30 lai30 vrefi30 ibci30 vddi30 0 cf
 * ------------------------------------------------------------
 VDDINS    vddins   0        {vdd}
 RREFINS   vrefs    vrefins  1k
-IBCINS    ibcins   0        10u
+IBCINS    ibcins   0        7.5u
 IMIXINS   vrefs    fins     dc 0 ac 1
 RMIXINS   fins     vrefs    5k
 CMIXINS   fins     0        5p

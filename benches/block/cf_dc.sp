@@ -11,11 +11,12 @@ cf_dc : current follower offset, idle current error and headroom
 VREFS     vrefs    0        {vdd/2}
 
 * ------------------------------------------------------------
-* Input case, Ib 60 uA, mixer 5 kohm on F
+* Input case, Ib 45 uA, mixer 5 kohm on F
+* The suffix 60 of its names and figures is the old bias, kept for the tools.
 * ------------------------------------------------------------
 VDD60     vdd60    0        {vdd}
 RREF60    vrefs    vref60   1k
-IBC60     ibc60    0        10u
+IBC60     ibc60    0        7.5u
 IIN60     vrefs    f60      0
 RMIX60    f60      vrefs    5k
 ROTA60    f60      vrefs    1meg
@@ -60,7 +61,7 @@ end
 set worst = 10
 set worst_where = none
 foreach sign 1 -1
-  alter @iin60[dc]  = $sign * 42e-6
+  alter @iin60[dc]  = $sign * 31.5e-6
   alter @iin45[dc]  = $sign * 31.5e-6
   alter @iin30[dc]  = $sign * 21e-6
   op

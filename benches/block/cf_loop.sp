@@ -12,11 +12,11 @@ cf_loop : current follower local loop, phase margin by Middlebrook double inject
 VREFS     vrefs    0        {vdd/2}
 
 * ------------------------------------------------------------
-* Input case, Ib 60 uA, mixer 5 kohm with 5, 2 and 20 pF
+* Input case, Ib 45 uA, mixer 5 kohm with 5, 2 and 20 pF
 * ------------------------------------------------------------
 VDDC5     vddc5    0        {vdd}
 RREFC5    vrefs    vrefc5   1k
-IBCC5     ibcc5    0        10u
+IBCC5     ibcc5    0        7.5u
 RMIXC5    fc5      vrefs    5k
 CMIXC5    fc5      0        5p
 ROTAC5    fc5      vrefs    1meg
@@ -29,7 +29,7 @@ XC5       fc5 zc5 vddc5 lac5 lbc5 vrefc5 ibcc5 vddc5 0 cf
 
 VDDC2     vddc2    0        {vdd}
 RREFC2    vrefs    vrefc2   1k
-IBCC2     ibcc2    0        10u
+IBCC2     ibcc2    0        7.5u
 RMIXC2    fc2      vrefs    5k
 CMIXC2    fc2      0        2p
 ROTAC2    fc2      vrefs    1meg
@@ -42,7 +42,7 @@ XC2       fc2 zc2 vddc2 lac2 lbc2 vrefc2 ibcc2 vddc2 0 cf
 
 VDDC20    vddc20   0        {vdd}
 RREFC20   vrefs    vrefc20  1k
-IBCC20    ibcc20   0        10u
+IBCC20    ibcc20   0        7.5u
 RMIXC20   fc20     vrefs    5k
 CMIXC20   fc20     0        20p
 ROTAC20   fc20     vrefs    1meg

@@ -11,11 +11,12 @@ cf_offset : follower Z error and F offset at the three bias cases
 VREFS     vrefs    0        {vdd/2}
 
 * ------------------------------------------------------------
-* Input case, Ib 60 uA, mixer 5 kohm on F
+* Input case, Ib 45 uA, mixer 5 kohm on F
+* The suffix 60 of its names and figures is the old bias, kept for the tools.
 * ------------------------------------------------------------
 VDD60     vdd60    0        {vdd}
 RREF60    vrefs    vref60   1k
-IBC60     ibc60    0        10u
+IBC60     ibc60    0        7.5u
 IIN60     vrefs    f60      0
 RMIX60    f60      mix60    5k
 VMIX60    mix60    vrefs    0

@@ -54,7 +54,12 @@ Newton iteration on the whole channel fails every time, through gmin and source 
 and ngspice falls back to a transient operating point, which succeeds. The high DC gain of
 the integrator loops is the likely cause. The shared bench fixture sets gear integration,
 reltol 1e-4 and more iterations, without which the transient start itself failed at tt.
-Each block alone converges directly.
+Each block alone converges directly. In the runs of the second release (`signoff sim
+signoff/bbf.toml ac idle --corner tt,slow,fast,cold --samples 0`) the channel's operating point
+is found by ngspice's dynamic gmin stepping at every corner, with no transient start, and
+`.nodeset` on the four integrating nodes did not make plain Newton iteration converge. The
+`powerup` bench compares that operating point with the state reached by ramping the supply
+(rows powerup_state and powerup_supply).
 
 ## 7. Power-up bench compared with a zero-supply operating point
 
@@ -96,3 +101,17 @@ headroom, and the capacitors were predistorted again. The row now reads 2.41 uA 
 The same bench at fast (`--corner fast`) reads 2.65 uA (2.76 uA before the last step),
 because the mirrors match worse at -20 C. Sign-off judges the row at tt only, and the fast
 figure stands on the pending list.
+
+## 12. Transition band short of the prototype
+
+At the default code the channel fell 20.7, 33.9 and 44.8 dB at 2, 3 and 4 times its f-3dB,
+where the fourth-order Butterworth prototype falls 24.1, 38.2 and 48.2 dB. The capacitors had
+been predistorted from a fit of each section alone to a second-order response on its complex
+value (`tools/biquad_fit.py`), and that fit follows the phase, which carries the loop delay.
+Fitted on magnitude alone, the same runs gave the Q = 0.54 section f0 = 2.35 MHz and Q = 0.46,
+and the Q = 1.31 section 2.15 MHz and Q = 1.21, so the predistortion had taken out too much Q
+and the corner was rounded. The capacitors are now fitted on the magnitude of the whole
+channel from 0.5 to 4 times f-3dB (`tools/channel_fit.py`), with f-3dB held at 2 MHz at the
+default code, and the project rows response_shape_2x and response_shape_4x hold the shape
+within 1 dB of the prototype at every corner.
+
