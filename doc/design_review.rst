@@ -125,10 +125,10 @@ the bench or run that covers it.
      - The common-gate device is a PMOS with its own well, from F down into a
        low-voltage cascode NMOS mirror, so the stack is Vgs of one NMOS plus the
        PMOS Vds in VDD/2.
-     - Block headroom record of the follower (``benches/block/cf_dc.sp``). The
-       margin is 75 mV at tt, 59 mV at slow and 97 mV at cold against the 100 mV
-       aimed for, so
-       the case stays open on the pending list (crossings).
+     - Block headroom record of the follower (``benches/block/cf_dc.sp``) and the
+       headroom crossing (``python3 tools/crossings.py headroom``), which reads the
+       follower's smallest margin in the channel at code 31 as 125 mV at slow and
+       164 mV at cold against the 100 mV aimed for.
    * - L1
      - The offset row had no margin. 40 samples read 3 sigma of 2.41 uA at tt and
        2.65 uA at fast against 2.5 uA, and the nominal run showed a systematic

@@ -374,10 +374,10 @@ def loop_margins(run, name, mixer_cap=None):
     bench = sim.require_file(sim.ROOT / "benches" / "loop.sp", "loop bench").read_text().splitlines()
     lines = [line for line in bench[1:] if line.strip().lower() != ".end"]
     if mixer_cap:
-        every_case = "foreach case a b c d"
-        if "cmixa" not in " ".join(lines).lower() or lines.count(".control") != 1 or every_case not in lines:
-            raise sim.SimulationError("loop bench has no single control block with CMIXA and its four cases")
-        lines = ["foreach case a" if line == every_case else line for line in lines]
+        cases = [line for line in lines if line.startswith("foreach case a ")]
+        if "cmixa" not in " ".join(lines).lower() or lines.count(".control") != 1 or len(cases) != 2:
+            raise sim.SimulationError("loop bench has no single control block with CMIXA and its case loops")
+        lines = ["foreach case a" if line in cases else line for line in lines]
         lines.insert(lines.index(".control") + 1, f"alter cmixa = {mixer_cap}")
     log = sim.run_deck(run.folder, name, bench[0], run.includes() + lines)
     return figures_of(log, ["pm_a_deg", "pm_deg"])

@@ -8,9 +8,10 @@ low-impedance input held at VREF and returns the filtered current from a high-im
 output with unity gain. The -3 dB frequency is 2 MHz, set by a static 5-bit code. One
 instance serves each of the I and Q channels, and the same code drives both.
 
-Every figure in this datasheet comes from a transistor schematic with estimated wire
-loads. No block is drawn yet, so no figure comes from an extracted layout, and there is no
-model yet.
+The Q = 1.31 section is drawn, and the channel's figures in sections 7 to 9 come from its
+extracted layout (capacitance only) together with the transistor schematics of the other
+blocks, whose wire loads are set from that extraction. The block records of section 5 come
+from schematics. There is no model yet.
 
 ## 2. Operation
 
@@ -33,8 +34,8 @@ The follower is a regulated common-gate stage. A PMOS common-gate device, in its
 carries the class-A bias plus the signal from F into a wide-swing cascode NMOS mirror whose
 copies drive Z and ZC. An error amplifier compares F with VREF and drives the common-gate
 gate, which keeps F within a fraction of a millivolt of VREF and the input impedance near
-20 ohm at 100 kHz. The follower bias is set by place: 60 uA for the input follower, 45 uA
-for the second follower of the first section, 30 uA in the second section.
+20 ohm at 100 kHz. The follower bias is set by place: 45 uA for both followers of the first
+section and 30 uA in the second section.
 
 The OTA is an NMOS pair with split tails and two triode devices between its sources,
 degenerated PMOS loads, and cascoded mirrors to its two outputs. Its gm is 251 uS at a
@@ -109,17 +110,19 @@ follower, before its mirror was enlarged: NMOS mirror 0.30 to 0.39 uA, PMOS sour
 0.16 uA, F offset through the 5 kohm 0.11 uA) were run with scripts that are not part of
 the project, so they name no command here.
 
-The loop delay left after the faster follower was measured by fitting each section alone
-to a second-order low-pass (`python3 tools/biquad_fit.py`, tt, default code). The damping
-lost to delay corresponds to an equivalent loop delay of 29.8 ns in the Q = 0.54 section
-and 18.2 ns in the Q = 1.31 section. The capacitors were predistorted by that fit
-(`python3 tools/biquad_fit.py --suggest`, two passes), which left both sections at
-f0 = 2.000 MHz with Q of 0.5413 and 1.3066.
+The block records above were made on the cells of the first release, before the offset
+and crossing work, and are kept as they were run. A fit of each section alone on its complex
+response follows the phase of the loop delay, and the capacitors set from it left the
+channel's transition band 3.4 dB short of the prototype at 2 and 4 times f-3dB. The
+capacitors are now fitted on the magnitude of the whole channel, from 0.5 to 4 times f-3dB,
+with the extracted Q = 1.31 section in place (`python3 tools/channel_fit.py
+--section-netlist EXTRACTED --evaluations 8`, tt, default code). C1 and C2 of that section
+share one MIM unit of 27.49 um in an array of 20 and 16 units.
 
-| Section | C1 | C2 | MIM ratio sqrt(C1/C2) | Fitted Q |
-| --- | --- | --- | --- | --- |
-| biquad_lq | 8.0 pF | 39.6 pF | 0.450 | 0.5413 |
-| biquad_hq | 18.9 pF | 18.7 pF | 1.006 | 1.3066 |
+| Section | C1 | C2 | MIM ratio sqrt(C1/C2) |
+| --- | --- | --- | --- |
+| biquad_lq | 4.6 pF | 50.4 pF | 0.302 |
+| biquad_hq | 22.8 pF | 18.2 pF | 1.118 |
 
 ## 6. What the port changed
 
@@ -132,44 +135,84 @@ current followers. The port changed the following, each for the reason given.
 | Regulated common-gate follower with a PMOS common-gate device | one follower must hold a low input impedance and a stable loop both at the mixer and inside the biquad, and an NMOS stack does not fit in VDD/2 at 3.0 V and -20 C |
 | Inverting follower with the OTA outputs exchanged | one mirror less in the signal path; the DC gain stays +1 |
 | Triode-degenerated OTA pair | linearity at 105 mV swing and a gm that follows the tail current |
-| Capacitors predistorted for loop delay | the follower and OTA delays raise Q by about 50 % in the Q = 1.31 section otherwise |
+| Capacitors fitted on the channel's magnitude response | the follower and OTA delays, with the extracted wiring, raise both sections' Q |
 | 5-bit tail-current DAC | process, supply and temperature move f0 by -20 to +27 % |
 | Local VREF filter of 10 kohm and 10 pF in each section | an 8 MHz signal on a shared VREF would reach every OTA |
 
-## 7. Sign-off results
+## 7. Results over the corners
 
-The table below gives each row at every corner, from the same sign-off run
-(`signoff run signoff/bbf.toml`, schematic). The trim search chose codes 11, 26, 0 and 16
-at tt, slow, fast and cold.
+The table below gives each row at every corner, from the runs `signoff sim signoff/bbf.toml
+ac trim codes thd idle loop powerup --corner tt,slow,fast,cold --samples 0` and `signoff sim
+signoff/bbf.toml idle --corner tt,slow,fast,cold --samples 40`, with biquad_hq extracted.
+`signoff run signoff/bbf.toml` runs the same benches. The trim search chose codes 9, 23, 0
+and 12 at tt, slow, fast and cold, so fast sits at the bottom code with 2.046 MHz.
 
 | Row | Limit | tt | slow | fast | cold |
 | --- | --- | --- | --- | --- | --- |
-| f-3dB, default code (MHz) | 1.8 to 2.2 | 2.040 | | | |
-| f-3dB, chosen code (MHz) | 1.84 to 2.16 | 2.004 | 1.994 | 1.985 | 2.015 |
-| Gain at 100 kHz (dB) | +-0.5 | -0.013 | -0.013 | -0.015 | -0.012 |
-| Attenuation at 8 MHz (dB) | at least 35 | 44.6 | 46.7 | 43.5 | 43.7 |
-| Largest code step (%) | at most 3 | 2.47 | 2.47 | 2.49 | 2.48 |
-| THD at 200 kHz (%) | at most 1 | 0.172 | 0.129 | 0.590 | 0.137 |
-| Offset, 3 sigma about the mean (uA) | +-2.5 | -2.41, +2.39 | | | |
-| f-3dB spread, sigma over mean | at most 0.02 | 0.0119 | | | |
-| Supply current (mA) | at most 2.4 | 1.587 | | | |
-| Follower loop phase margin (deg) | at least 45 | 66.5 | 69.2 | 63.2 | 66.8 |
-| Power-up settling (us) | at most 20 | 5.53 | 5.63 | 5.42 | 5.69 |
-| Passband peak (dB) | at most 0.5 | 0.008 | 0.014 | 0.005 | 0.010 |
-| Tone after power-up (dB) | +-0.5 | -0.013 | -0.020 | -0.010 | -0.014 |
-| Supply after power-up (%) | +-5 | 0.0003 | 0.0002 | -0.0001 | 0.0003 |
+| f-3dB, default code (MHz) | 1.8 to 2.2 | 2.128 | | | |
+| f-3dB, chosen code (MHz) | 1.84 to 2.16 | 2.011 | 2.006 | 2.046 | 1.985 |
+| Gain at 100 kHz (dB) | +-0.5 | -0.033 | -0.032 | -0.032 | -0.032 |
+| Attenuation at 8 MHz (dB) | at least 35 | 47.6 | 49.5 | 45.5 | 47.4 |
+| Largest code step (%) | at most 3 | 2.56 | 2.63 | 2.62 | 2.60 |
+| THD at 200 kHz (%) | at most 1 | 0.221 | 0.171 | 0.600 | 0.197 |
+| Offset, mean - 3 sigma and + 3 sigma (uA) | +-2.5 | -1.88, +1.79 | -1.73, +1.58 | -2.03, +2.03 | -1.88, +1.67 |
+| Offset, nominal devices (uA) | +-0.3 | +0.047 | +0.002 | +0.102 | -0.021 |
+| Supply current (mA) | at most 2.4 | 1.531 | | | |
+| Follower loop phase margin, mixer 5 and 20 pF (deg) | at least 45 | 56.8 | 61.2 | 49.9 | 57.7 |
+| Power-up settling (us) | at most 20 | 5.77 | 5.97 | 5.64 | 5.98 |
+| Passband peak (dB) | at most 0.5 | 0.026 | 0.042 | 0.016 | 0.029 |
+| Shape at 2 x f-3dB against the prototype (dB) | +-1 | 0.80 | 0.28 | 1.12 | 1.03 |
+| Shape at 4 x f-3dB against the prototype (dB) | +-1 | 0.29 | -1.48 | 1.72 | 1.09 |
+| Tone after power-up (dB) | +-0.5 | -0.030 | -0.047 | -0.020 | -0.033 |
+| Output after power-up against the operating point (uA) | +-0.1 | 0.000 | 0.000 | 0.000 | 0.000 |
+| Supply after power-up (%) | +-5 | -0.0003 | 0.0002 | -0.0002 | 0.0002 |
 
-Blank cells are corners where the row is not judged. The offset at fast, from a run of
-the same bench outside the sign-off run, is 2.65 uA. Of the two planted faults, the
-textbook capacitors in the Q = 1.31 section fail the passband peak row, and the swap of
-its C1 and C2 is not caught, because the predistorted capacitors are nearly equal.
+Blank cells are corners where the row is not judged. The offset at slow, fast and cold is a
+project row, and the mismatch is drawn at each corner with the same 40 seeds. The two shape
+rows miss at slow, fast and cold, because the loop delay of the extracted wiring moves with
+the corner while the capacitors are fitted at tt. The offset breakdown by block and device
+group is kept in `doc/offset_breakdown.txt`, with the command that made it. Of the planted
+faults, the exchanged C1 and C2 of the Q = 1.31 section move f-3dB at the default code to
+1.71 MHz (row f3db_default), and the textbook capacitors in the Q = 0.54 section give 3.1 to
+4.1 dB of passband peak (row passband_peak).
 
-## 8. Open items
+## 8. The drawn Q = 1.31 section
+
+`layout/biquad_hq.tcl` draws the section in Magic from the kit's device generators
+(`make layout`). The OTA input pairs, the PMOS load and copy groups, the NMOS mirror groups
+and the follower's three-way mirror are common-centroid, with dummies at the ends of matched
+rows. C1 and C2 are interleaved by column in one array of equal units, with a dummy column at
+each side and a substrate ring round it. The figures below come from `signoff run
+signoff/biquad_hq.toml` and from `make rules` (`tools/layout_rules.py`) on the built GDS.
+
+| Figure | Value |
+| --- | --- |
+| Area | 0.488 mm2 |
+| DRC, LVS, PEX | pass |
+| Passband gain of the section alone at 100 kHz, four corners | 0.008 to 0.018 dB |
+| Largest distance of an N+ area outside a well to a substrate tie (LU.b, 20 um) | 14.28 um |
+| Smallest space beside a wide line on Metal5 over a run above 10 um (0.6 um) | 2.00 um |
+| Wide lines on Metal1 to Metal4 and TopMetal2 | none |
+
+The inner nets run on their own tracks to a trunk at each cell's edge and carry 60 to 220 fF
+of wiring each (`python3 tools/wire_loads.py` on the extracted netlist), 5 to 20 times the
+first estimates. The schematic cells now carry those extracted values. Measured against the
+rule text, the kit's own deck was found to miss a space between two wide Metal1 lines and an
+N+ strip that reaches beyond 20 um of a tie at one end only; `tools/layout_rules.py`
+measures both.
+
+## 9. Crossings
+
+The crossing runs of `python3 tools/crossings.py all` (schematic cells, nominal devices) are
+tabled in `doc/crossings.md`. Every row holds at the crossings (fast and hot at 3.0 V,
+passives against transistors, IOUT at VREF +- 0.25 V, full-scale tones at 8 and 16 MHz with
+an output shift below 0.07 uA, 2x overload recovering in 0.35 us) except where that table
+lists a miss. With IBIAS absent the Z nodes sit at VSS, and the channel recovers in 5 us
+when it returns.
+
+## 10. Open items
 
 Every row not met and every part not yet built stands in `signoff/pending`, which CI
-prints. The main ones are the model, the layout of biquad_hq, the crossing runs and the
-output offset at fast. The offset row, judged at tt, read 3.24 uA with the first cut and
-2.51 uA after the follower and OTA passes, and meets its limit with the enlarged follower
-mirror. The same 40 samples read 2.65 uA at fast, which is over the limit.
+prints: the two shape rows, the model with its row and fault, and the IBIAS-absent state.
 
 ![Response at tt](response_tt.png)

@@ -115,3 +115,61 @@ channel from 0.5 to 4 times f-3dB (`tools/channel_fit.py`), with f-3dB held at 2
 default code, and the project rows response_shape_2x and response_shape_4x hold the shape
 within 1 dB of the prototype at every corner.
 
+
+## 13. More follower mirror degeneration ran out of headroom
+
+Raising the follower's NMOS mirror resistors from 2.0 to 2.5 kohm, with the shift cascode
+resistor halved to keep the cascode line, cut the input follower's Z error to 0.24 uA sigma,
+but the shift source margin fell to 43 mV at slow and the common-gate device to 62 mV at
+cold (`benches/block/cf_dc.sp`). The mirror input, and the cascode line with it, rides I R
+higher at the largest bias. The change was reverted, and the resistors were made twice as
+wide at the same value, which halves their width error. The input follower was then moved
+from 60 to 45 uA, which the tone and overload crossing runs allow.
+
+## 14. Centring the nominal offset on the 40 fixed draws
+
+Trimming the follower's Z mirror so that the nominal output offset was near zero moved the
+mean of the 40 fixed mismatch draws of `idle` to about -0.25 uA, and the fast corner to
+-2.49 uA. Block runs with 200 further seeds (101 to 300) put the true shift of the mean
+under mismatch at about -0.1 uA, so the draws themselves carry most of it. The trim now
+sets the nominal near +0.1 uA (0.13 % between XRMIRZ and XRMIRD), from the 200-seed run and
+not from the 40 draws.
+
+## 15. LVS refused the estimated wire loads
+
+The kit's cparasitic wire estimates are ideal elements to LVS, and the drawn section's
+schematic carried them in every cell. `make layout` now writes LVS copies of the four cell
+files without those lines into `build/lvs/`, and both configurations match the layout
+against the copies. The cells themselves keep the estimates for the schematic runs.
+
+## 16. Layout script faults
+
+Four faults of the first layout script were each shown by DRC or LVS. Tcl's integer
+division gave a finger width of 12 um for 25/2 (LVS saw W = 24 against 25). Magic writes
+rppd without EXTBlock (111/0), so LVS found no resistor, and the script now reads a
+one-rectangle marker cell per resistor size with `gds readonly true`. A second `gds write`
+in one session drops the pSD that Magic grows over each rppd body, so the script writes
+once. Two identical zc_cfta instances fetched at one place gave only one, which LVS merged.
+Each is now fetched at its own place.
+
+## 17. Crossing misses of the first corner closure
+
+The crossing runs (`python3 tools/crossings.py all`) found three misses. The input
+follower's loop margin with a 20 pF mixer was 35.3 deg at tt and 27.1 deg at fast, so
+XCCOMP was raised from 1.6 to 3.6 pF and the 20 pF case became case e of the `loop` bench.
+The IC1 sink cascode of the bias DAC was 34 mV out of saturation at cold, because the
+input follower's IBC pin sat at 1.01 V, and the 45 uA input follower raised that pin. With
+IBIAS absent the error amplifiers are unbiased and the Z nodes sit at VSS; the channel
+recovers in about 4 us when IBIAS returns, and the case stays listed.
+
+## 18. Extracted wiring many times the estimates
+
+The first extraction of the drawn section gave 60 to 220 fF on the inner nets of cf and
+bota, 5 to 20 times the estimates, because every net runs on its own Metal3 track to a
+trunk at the cell's edge (`python3 tools/wire_loads.py` on the extracted netlist). The
+extra loop delay raised the section's Q, so the capacitors were fitted again on the
+channel with the extracted section, and the estimates of the schematic cells were set to
+the extracted values. The same delay moves with the corner, and the response shape at 4
+times f-3dB then spreads from -1.5 to +1.7 dB around the prototype over the corners
+(pending). The extracted netlist also made each AC run three times slower with ngspice's
+default solver, and KLU, which gives the same response, is now set in the bench fixture.
