@@ -518,7 +518,7 @@ def fast_hot_thd(runs, crossing):
 def fast_hot_loop(runs, crossing):
     figures = loop_margins(runs.local(crossing, "fast_hot/loop"), "loop")
     return [Row("fast_hot", figure_name("fast_hot", "pm_deg"),
-                f"{crossing.label}, code {DEFAULT_CODE}: follower loop phase margin, worst of four", figures["pm_deg"],
+                f"{crossing.label}, code {DEFAULT_CODE}: follower loop phase margin, worst of the loop bench", figures["pm_deg"],
                 "deg", 1,
                 row_limit("cf_loop_pm"))]
 
