@@ -201,6 +201,8 @@ rule text, the kit's own deck was found to miss a space between two wide Metal1 
 N+ strip that reaches beyond 20 um of a tie at one end only; `tools/layout_rules.py`
 measures both.
 
+![Layout of biquad_hq, drawn by tools/layout_png.py from build/layout/biquad_hq.gds](biquad_hq_layout.png)
+
 ## 9. Crossings
 
 The crossing runs of `python3 tools/crossings.py all` (schematic cells, nominal devices) are
