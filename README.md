@@ -53,7 +53,8 @@ with wire loads set from the extraction, and from the extracted layout of biquad
 in the runs `signoff sim signoff/bbf.toml ac trim codes thd idle loop powerup --corner
 tt,slow,fast,cold --samples 0` and `signoff sim signoff/bbf.toml idle --corner
 tt,slow,fast,cold --samples 40` on the circuits committed with this table. `signoff run
-signoff/bbf.toml` runs the same benches, and its tables land in `build/signoff/bbf/spec/`.
+signoff/bbf.toml` runs the same benches, and its tables land in `build/signoff/bbf/spec/`;
+the f-3dB spread comes from that run.
 No figure comes from a model. The datasheet in `doc/datasheet.md` gives every corner.
 
 The summary below gives the worst corner of each row.
@@ -69,6 +70,7 @@ The summary below gives the worst corner of each row.
 | Output offset, mean +- 3 sigma of 40 samples | `idle` | +-2.5 uA | -1.88 to +1.79 uA | tt |
 | Output offset at slow, fast, cold (project row) | `idle` | +-2.5 uA | -2.03 to +2.03 uA | fast |
 | Output offset, nominal devices (project row) | `idle` | +-0.3 uA | +0.10 uA | fast |
+| f-3dB spread, sigma over mean, 40 samples | `ac` | at most 2 % | 0.95 % | tt |
 | Supply current | `idle` | at most 2.4 mA | 1.531 mA | tt |
 | Follower loop phase margin, mixer 5 and 20 pF | `loop` | at least 45 deg | 49.9 deg | fast |
 | Power-up settling | `powerup` | at most 20 us | 5.98 us | cold |
@@ -82,8 +84,8 @@ The summary below gives the worst corner of each row.
 | Dynamic range (stretch, model) | `model` | at least 60 dB | not built | |
 
 The drawn section alone (`signoff run signoff/biquad_hq.toml`, extracted) passes DRC and LVS
-and gives a passband gain of 0.008 to 0.018 dB over the four corners (row section_gain),
-on 0.49 mm2. The two shape rows are missed because the loop delay of the extracted wiring
+and gives a passband gain of 0.011 to 0.026 dB over the four corners (row section_gain),
+on 0.525 mm2. The two shape rows are missed because the loop delay of the extracted wiring
 moves with the corner, and they stand on the pending list with their figures. The crossing
 runs are tabled in `doc/crossings.md`. The dynamic-range row is a stretch goal and gates
 nothing.

@@ -144,7 +144,8 @@ current followers. The port changed the following, each for the reason given.
 The table below gives each row at every corner, from the runs `signoff sim signoff/bbf.toml
 ac trim codes thd idle loop powerup --corner tt,slow,fast,cold --samples 0` and `signoff sim
 signoff/bbf.toml idle --corner tt,slow,fast,cold --samples 40`, with biquad_hq extracted.
-`signoff run signoff/bbf.toml` runs the same benches. The trim search chose codes 9, 23, 0
+`signoff run signoff/bbf.toml` runs the same benches, and the f-3dB spread comes from that
+run. The trim search chose codes 9, 23, 0
 and 12 at tt, slow, fast and cold, so fast sits at the bottom code with 2.046 MHz.
 
 | Row | Limit | tt | slow | fast | cold |
@@ -157,6 +158,7 @@ and 12 at tt, slow, fast and cold, so fast sits at the bottom code with 2.046 MH
 | THD at 200 kHz (%) | at most 1 | 0.221 | 0.171 | 0.600 | 0.197 |
 | Offset, mean - 3 sigma and + 3 sigma (uA) | +-2.5 | -1.88, +1.79 | -1.73, +1.58 | -2.03, +2.03 | -1.88, +1.67 |
 | Offset, nominal devices (uA) | +-0.3 | +0.047 | +0.002 | +0.102 | -0.021 |
+| f-3dB spread, sigma over mean, 40 samples | at most 0.02 | 0.0095 | | | |
 | Supply current (mA) | at most 2.4 | 1.531 | | | |
 | Follower loop phase margin, mixer 5 and 20 pF (deg) | at least 45 | 56.8 | 61.2 | 49.9 | 57.7 |
 | Power-up settling (us) | at most 20 | 5.77 | 5.97 | 5.64 | 5.98 |
@@ -187,9 +189,9 @@ signoff/biquad_hq.toml` and from `make rules` (`tools/layout_rules.py`) on the b
 
 | Figure | Value |
 | --- | --- |
-| Area | 0.488 mm2 |
+| Area | 0.525 mm2 |
 | DRC, LVS, PEX | pass |
-| Passband gain of the section alone at 100 kHz, four corners | 0.008 to 0.018 dB |
+| Passband gain of the section alone at 100 kHz, four corners | 0.011 to 0.026 dB |
 | Largest distance of an N+ area outside a well to a substrate tie (LU.b, 20 um) | 14.28 um |
 | Smallest space beside a wide line on Metal5 over a run above 10 um (0.6 um) | 2.00 um |
 | Wide lines on Metal1 to Metal4 and TopMetal2 | none |

@@ -173,3 +173,15 @@ the extracted values. The same delay moves with the corner, and the response sha
 times f-3dB then spreads from -1.5 to +1.7 dB around the prototype over the corners
 (pending). The extracted netlist also made each AC run three times slower with ngspice's
 default solver, and KLU, which gives the same response, is now set in the bench fixture.
+
+## 19. Lower follower bias cost loop margin and OTA bandwidth
+
+Moving the input follower from 60 to 45 uA lowered its loop margin with a 20 pF mixer from
+35 to 25 deg at tt and from 27 to 13 deg at fast, because the common-gate gm that sets the
+F pole and the error amplifier's gm both fall with the bias. Doubling the common-gate width
+gave only 7 deg, and XCCOMP of 3.6 pF puts the crossover at 1.9 to 3.4 MHz with at least
+49.9 deg (`loop`, case e). XRCASC, sized for the old 10 uA IBC, was lengthened from 88 to
+117 um, which gives the 30 uA follower's mirror 124 mV of drain room at slow. The OTA
+mirrors, enlarged by half for offset, together with the extracted wiring put the OTA's
+output pole at 19 to 20 MHz at tt (16 to 17 MHz at slow), below the 20 MHz aimed for, and
+the capacitor fit takes out the delay at tt only.
