@@ -61,5 +61,22 @@ rules:
 	@status=0; $(PYTHON_EXE) tools/layout_rules.py build/layout/biquad_hq.gds biquad_hq --check \
 	    > build/layout/rules.txt || status=$$?; cat build/layout/rules.txt; exit $$status
 
+# I/Q match, datasheet curves and the model report on the extracted section,
+# outside check.
+# SECTION is the flat netlist of signoff extract signoff/biquad_hq.toml.
+SECTION ?=
+CURVES  := response codes offset thd
+
+.PHONY: plots
+plots:
+	@test -n "$(SECTION)" || { echo "plots: SECTION is not set (the extracted biquad_hq netlist, from signoff extract signoff/biquad_hq.toml --to DIR)"; exit 1; }
+	@test -f "$(SECTION)" || { echo "plots: extracted biquad_hq netlist $(SECTION) missing"; exit 1; }
+	$(PYTHON) tools/iq_match.py --section-netlist $(SECTION) --jobs 2
+	for curve in $(CURVES); do \
+	    $(PYTHON) tools/curves.py $$curve --section-netlist $(SECTION) --jobs 2 || exit 1; \
+	done
+	$(PYTHON) tools/model_report.py --section-netlist $(SECTION) --jobs 2
+	$(PYTHON) tools/model_shape.py --section-netlist $(SECTION) --jobs 2
+
 clean:
 	rm -rf build

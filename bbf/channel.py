@@ -1,6 +1,8 @@
 # =============================================================================
 # channel.py : decks around one bbf channel for the command benches
 # =============================================================================
+import numpy as np
+
 from bbf import measure, sim
 
 CODES = range(32)
@@ -55,3 +57,44 @@ def trimmed(run):
 
     code, _, _ = measure.trim_search(f3db, TARGET_HZ)
     return code, figures[code]
+
+
+def tone_samples(run, code, peak, tone_hz, name="thd", settle_periods=2, periods=4, points=256, rmix="5k"):
+    """Output current over whole periods of a mixer tone, uniform samples (time, current)."""
+    period = 1 / tone_hz
+    step = period / points
+    start = settle_periods * period
+    stop = start + periods * period
+    body = fixture(run, code, f"IMIX vrefs iin dc 0 sin(0 {peak} {tone_hz})", f".param rmix = {rmix}") + [
+        ".control",
+        f"tran {step:.6g} {stop:.6g} {start:.6g} {step / 4:.6g}",
+        "linearize i(vload)",
+        f"wrdata {name}_wave i(vload)",
+        ".endc",
+    ]
+    sim.run_deck(run.folder, name, f"bbf {name} tone at {tone_hz:g} Hz", body)
+    samples = measure.read_table(run.folder / f"{name}_wave", 2)[: periods * points]
+    if samples.shape[0] < periods * points or not np.allclose(np.diff(samples[:, 0]), step, rtol=1e-3):
+        raise measure.MeasureError("transient samples are not the expected uniform grid")
+    return samples
+
+
+def idle(run, code, name="idle", rmix="5k"):
+    """Output offset (uA) and supply current (mA) at zero input, from a transient as in the idle deck."""
+    body = fixture(run, code, "IMIX vrefs iin dc 0", f".param rmix = {rmix}") + [
+        ".control",
+        "tran 10n 4u",
+        "meas tran iout avg i(vload) from=2u to=4u",
+        "meas tran idd avg i(vdd) from=2u to=4u",
+        "let iout_ua = iout*1e6",
+        "let idd_ma = -idd*1e3",
+        'echo "iout_ua = $&iout_ua"',
+        'echo "idd_ma = $&idd_ma"',
+        ".endc",
+    ]
+    log = sim.run_deck(run.folder, name, "bbf idle output current", body)
+    figures = measure.parse_figures(log)
+    missing = [key for key in ("iout_ua", "idd_ma") if key not in figures]
+    if missing:
+        raise measure.MeasureError(f"no {', '.join(missing)} in {run.folder / (name + '.log')}")
+    return {key: figures[key] for key in ("iout_ua", "idd_ma")}

@@ -21,22 +21,8 @@ def main():
     run = sim.Signoff()
     code, _ = channel.trimmed(run)
 
-    period = 1 / TONE_HZ
-    step = period / POINTS
-    start = SETTLE_PERIODS * period
-    stop = start + PERIODS * period
-    body = channel.fixture(run, code, f"IMIX vrefs iin dc 0 sin(0 {PEAK_A} {TONE_HZ})", ".param rmix = 5k") + [
-        ".control",
-        f"tran {step:.6g} {stop:.6g} {start:.6g} {step / 4:.6g}",
-        "linearize i(vload)",
-        "wrdata thd_wave i(vload)",
-        ".endc",
-    ]
-    sim.run_deck(run.folder, "thd", "bbf thd at 200 kHz", body)
-    table = measure.read_table(run.folder / "thd_wave", 2)
-    samples = table[: PERIODS * POINTS]
-    if samples.shape[0] < PERIODS * POINTS or not np.allclose(np.diff(samples[:, 0]), step, rtol=1e-3):
-        raise measure.MeasureError("transient samples are not the expected uniform grid")
+    samples = channel.tone_samples(run, code, PEAK_A, TONE_HZ, settle_periods=SETTLE_PERIODS, periods=PERIODS,
+                                   points=POINTS)
     thd = measure.thd_pct(samples[:, 1], PERIODS)
     print(f"code = {code}")
     print(f"thd_pct = {thd:.4f}")

@@ -78,7 +78,8 @@ the bench or run that covers it.
        overload, and the rectified current shifts the output by about 1.5 uA.
      - moderate
      - Resistive input impedance, follower bias by place (60, 45, 30 uA).
-     - Crossing runs with blockers and overload, not yet run (pending).
+     - Crossing runs ``python3 tools/crossings.py tones overload`` (crossing table,
+       output shift below 0.07 uA, recovery in 0.35 us).
    * - R8
      - The input-loss estimate used 10 log instead of 20 log.
      - moderate
@@ -94,7 +95,9 @@ the bench or run that covers it.
      - moderate (stretch row)
      - Halve mirror and source noise (degeneration, overdrive); count the VREF
        filter noise.
-     - ``model`` (row dynamic_range), not built yet (pending).
+     - ``model`` (stretch row dynamic_range: 55.2 to 57.0 dB over the corners,
+       printed and listed unmet with its three largest contributors). The VREF
+       filters' noise is a contribution of its own in the model.
    * - S1
      - The offset bench blocked the mixer's DC path, so an offset of F against VREF
        never reached the output. A running passive mixer shows its 5 kohm at DC, so
@@ -166,4 +169,13 @@ the bench or run that covers it.
        iteration converge, so the power-up bench compares that state with the one
        reached by ramping the supply.
      - ``powerup`` (project rows powerup_state and powerup_supply).
-
+   * - M1
+     - The shape rows still miss at slow, fast and cold after the channel fit, and
+       the passband droops 0.9 dB at half f-3dB at tt, a figure no row holds.
+     - moderate
+     - None taken. The model shows that the excess delay of the followers and OTAs,
+       which moves with the corner, sets the spread (1.7 and 1.4 dB of the 4x
+       figure between tt and slow), and a least-squares search over the capacitors
+       still leaves 1.7 dB at tt. Shorter mirrors would cost offset.
+     - ``model``, ``tools/model_report.py`` and ``tools/model_shape.py``; the shape
+       rows stay open with four records.

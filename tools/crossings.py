@@ -334,19 +334,7 @@ class Runs:
     def idle(self, crossing, code):
         def compute():
             run = self.local(crossing, f"common/idle_{crossing.label}_code{code}")
-            body = channel.fixture(run, code, "IMIX vrefs iin dc 0", MIXER) + [
-                ".control",
-                "tran 10n 4u",
-                "meas tran iout avg i(vload) from=2u to=4u",
-                "meas tran idd avg i(vdd) from=2u to=4u",
-                "let iout_ua = iout*1e6",
-                "let idd_ma = -idd*1e3",
-                'echo "iout_ua = $&iout_ua"',
-                'echo "idd_ma = $&idd_ma"',
-                ".endc",
-            ]
-            log = sim.run_deck(run.folder, "idle", "bbf idle at a crossing", body)
-            return figures_of(log, ["iout_ua", "idd_ma"])
+            return channel.idle(run, code, rmix=f"{MIXER_OHM:g}")
         return self.once(("idle", crossing.label, code), compute)
 
 
@@ -384,21 +372,8 @@ def loop_margins(run, name, mixer_cap=None):
 
 
 def thd_run(run, code, name, peak=FULL_SCALE_A, tone=200e3, settle=2, periods=4, points=256):
-    period = 1 / tone
-    step = period / points
-    start = settle * period
-    stop = start + periods * period
-    body = channel.fixture(run, code, f"IMIX vrefs iin dc 0 sin(0 {peak} {tone})", MIXER) + [
-        ".control",
-        f"tran {step:.6g} {stop:.6g} {start:.6g} {step / 4:.6g}",
-        "linearize i(vload)",
-        f"wrdata {name}_wave i(vload)",
-        ".endc",
-    ]
-    sim.run_deck(run.folder, name, f"bbf {name} thd", body)
-    samples = measure.read_table(run.folder / f"{name}_wave", 2)[: periods * points]
-    if samples.shape[0] < periods * points or not np.allclose(np.diff(samples[:, 0]), step, rtol=1e-3):
-        raise measure.MeasureError("transient samples are not the expected uniform grid")
+    samples = channel.tone_samples(run, code, peak, tone, name=name, settle_periods=settle, periods=periods,
+                                   points=points, rmix=f"{MIXER_OHM:g}")
     return measure.thd_pct(samples[:, 1], periods)
 
 

@@ -55,7 +55,8 @@ tt,slow,fast,cold --samples 0` and `signoff sim signoff/bbf.toml idle --corner
 tt,slow,fast,cold --samples 40` on the circuits committed with this table. `signoff run
 signoff/bbf.toml` runs the same benches, and its tables land in `build/signoff/bbf/spec/`;
 the f-3dB spread comes from that run.
-No figure comes from a model. The datasheet in `doc/datasheet.md` gives every corner.
+The model rows come from the bench `model` of the same runs, whose model is built from block
+runs at each corner. The datasheet in `doc/datasheet.md` gives every corner.
 
 The summary below gives the worst corner of each row.
 
@@ -80,15 +81,18 @@ The summary below gives the worst corner of each row.
 | Tone after power-up (project row) | `powerup` | +-0.5 dB | -0.047 dB | slow |
 | Output after power-up against the operating point (project row) | `powerup` | +-0.1 uA | 2e-6 uA | cold |
 | Supply after power-up against the operating point (project row) | `powerup` | +-5 % | 0.0003 % | tt |
-| Model against transistors | `model` | +-3 % | not built | |
-| Dynamic range (stretch, model) | `model` | at least 60 dB | not built | |
+| Model against transistors, f-3dB at code 12 | `model` | +-3 % | +1.49 to +2.02 % | slow, cold |
+| Model passband gain at 100 kHz (project row) | `model` | +-0.5 dB | -0.048 dB | slow |
+| Dynamic range (stretch, model) | `model` | at least 60 dB | 55.2 to 57.0 dB, missed | slow |
 
 The drawn section alone (`signoff run signoff/biquad_hq.toml`, extracted) passes DRC and LVS
 and gives a passband gain of 0.011 to 0.026 dB over the four corners (row section_gain),
-on 0.525 mm2. The two shape rows are missed because the loop delay of the extracted wiring
-moves with the corner, and they stand on the pending list with their figures. The crossing
-runs are tabled in `doc/crossings.md`. The dynamic-range row is a stretch goal and gates
-nothing.
+on 0.525 mm2. The two shape rows are missed because the excess delay of the followers and
+OTAs moves with the corner (the model's analysis is in the datasheet), and they stand on the
+pending list with their figures. The crossing runs are tabled in `doc/crossings.md`. The
+dynamic-range row is a stretch goal and gates nothing. Between two channels, mismatch gives a
+gain difference of 0.21 dB and a phase difference of 2.6 deg (1 sigma) at 1.9 MHz
+(`tools/iq_match.py`, tt, 40 seeds).
 
 ## 4. Use
 
@@ -104,6 +108,7 @@ list `signoff/pending`.
 | `make blocks` | block records of `benches/block/` at one corner (`CORNER=slow`) |
 | `make layout` | the Magic layout of biquad_hq into `build/layout/`, and its LVS schematic into `build/lvs/` |
 | `make rules` | LU.b and wide-line spacing measured on the built layout (`tools/layout_rules.py`) |
+| `make plots SECTION=NETLIST` | I/Q match, datasheet curves, the model report and the model's shape analysis on the extracted section (`signoff extract signoff/biquad_hq.toml --to DIR` gives the netlist) |
 
 `make check` is the test command that CI runs (`.ci/run`).
 
@@ -114,8 +119,8 @@ list `signoff/pending`.
 | `cells/` | one hand-written SPICE subcircuit per block |
 | `layout/` | the Magic Tcl script that draws biquad_hq |
 | `benches/` | sign-off benches (ngspice decks and Python command benches) and block records |
-| `bbf/` | measurement code and ngspice runs for the command benches |
-| `tools/` | design runs outside sign-off (corner runs, biquad fit, response plot) |
+| `bbf/` | measurement code, block runs, the channel model and ngspice runs for the command benches |
+| `tools/` | design runs outside sign-off (corner runs, fits, crossings, curves, I/Q match, model report) |
 | `signoff/` | configuration, locked limits and the pending list |
 | `tests/` | tests of the measurement code, planted faults |
 | `doc/` | datasheet, design review, failures |

@@ -185,3 +185,49 @@ gave only 7 deg, and XCCOMP of 3.6 pF puts the crossover at 1.9 to 3.4 MHz with 
 mirrors, enlarged by half for offset, together with the extracted wiring put the OTA's
 output pole at 19 to 20 MHz at tt (16 to 17 MHz at slow), below the 20 MHz aimed for, and
 the capacitor fit takes out the delay at tt only.
+
+## 20. Noise analyses that passed without a spectrum
+
+A `noise` analysis that ngspice cannot finish (an input source without an AC value, or a
+name it does not know) prints only "noise simulation(s) aborted", so the error scan of the
+run passed it, and `setplot previous` then picked up the spectrum of the analysis before.
+Each spectrum plot is now selected by its own name, its table is deleted before the run, and
+the log is searched for the warnings. Every noise analysis also solved its own operating
+point by gmin stepping (1.7 s each, 27.5 s for the sixteen of the block deck); one `op` run
+whose node voltages go back in as `.nodeset` lines cut the deck to 6.5 s with the same
+spectra. KLU together with those nodesets stopped the AC and noise analyses with "out of
+memory", so the noise decks refuse a header that sets KLU.
+
+## 21. Slow operating point of the mismatch copies
+
+The model's block errors come from 40 mismatch copies of each block in one deck. Plain Newton
+iteration fails on it from the zero start, and ngspice's gmin stepping then takes about 650
+iterations at tt and 990 at fast. Nodesets from the nominal run cut the iterations to ten,
+but ngspice clears a matrix row for each nodeset on every iteration, so the deck ran longer
+(28 s with every node set, 544 s with 440 of them). The deck now runs without nodesets, with
+KLU, and saves only the vectors that are read, in 17 to 29 s a corner. Every `ac` analysis
+also repeats the operating point, so the AC decks drive the same pin of all four places in
+one sweep (`ota_ac` from 5.1 to 1.9 s).
+
+## 22. Output admittances of the wrong sign in the first model
+
+The block runs give every current out of the pin, and the first model put the Z and OTA
+output admittances into the nodal matrix as read, so each of those nodes carried a negative
+conductance and capacitance (-42 nS and -72 fF at Z). The passband gain of the model was
+-0.025 dB against -0.029 dB on the transistors. The model now takes the admittance into the
+pin, and reads -0.031 dB. The first input-impedance form of the follower, (r0 + sL) /
+(1 + s/wz), was 5 % off at 2 MHz and 15 % at 8 MHz. Zin = r / (1 + A(s)) with a two-pole
+error amplifier fits within 1.4 % up to 8 MHz.
+
+## 23. Response shape held by the block delay, not by the capacitors
+
+After the fit with the extracted section, the shape at 4 times f-3dB still spread from
+-1.48 dB at slow to +1.72 dB at fast. The channel model follows the same order, wider
+(`python3 tools/model_shape.py`, -1.73 to +3.63 dB with each corner tuned to 2 MHz). Putting
+the follower fitted at tt into the slow model moved the 4x figure by 1.7 dB and the OTA's
+dynamics of tt by 1.4 dB, while the capacitors of tt moved it by 0.2 dB. A least-squares search
+over the capacitors of both sections at tt, with f-3dB held at 2 MHz, still left 1.7 dB
+between the model and the prototype at tt and 4.4 dB at slow. The corner spread is set by the
+excess delay of the followers and OTAs (OTA output pole 17.4 to 24.0 MHz, follower gain pole
+24 to 34 MHz over the corners, `doc/model.md`), whose mirrors are long because the offset
+budget sets their area. The two shape rows stay open with these four records.
