@@ -372,6 +372,8 @@ Every row not met stands in `signoff/pending`, which CI prints.
 | DAC cascode at slow, code 31 | 92 mV of Vds - Vdsat | against 100 mV aimed for; it stays saturated |
 | Mixer of 20 pF at the default code | 2.213 MHz at tt | the chosen code takes it back |
 
-The shape rows need the followers' and OTAs' excess delay about three times lower. Their
+The two shape rows carry their three attempt records and the model's shape record (in
+`doc/records/` and `doc/model_shape.md`), so they are printed as unmet and may stand at a
+release. The shape rows need the followers' and OTAs' excess delay about three times lower. Their
 mirrors are long because the offset budget sets their area, and offset comes first in this
 receiver, so that step is left to a release that revisits the offset budget.
