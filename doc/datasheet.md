@@ -351,12 +351,20 @@ current followers. The port changed the following, each for the reason given.
 
 ## 12. Crossings
 
-The crossing runs of `python3 tools/crossings.py all` (schematic cells, nominal devices) are
-tabled in `doc/crossings.md`. Every row holds at the crossings (fast and hot at 3.0 V,
-passives against transistors, IOUT at VREF +- 0.25 V, full-scale tones at 8 and 16 MHz with
-an output shift below 0.07 uA, 2x overload recovering in 0.35 us) except where that table
-lists a miss. With IBIAS absent the Z nodes sit at VSS, and the channel recovers in 5 us
-when it returns.
+Each block's shortest bench was run once at the crossings below, outside CI, by `python3
+tools/crossings.py all` on the schematic cells with nominal devices. The table gives the
+worst figure of each case, and `doc/crossings.md` holds every figure with its command.
+
+| Case | Condition | Worst figure | Held to | Met |
+| --- | --- | --- | --- | --- |
+| headroom | slow and cold at code 31 | 92 mV of Vds - Vdsat on the DAC cascode XMPC0 at slow, 125 mV elsewhere | 100 mV aim | no |
+| fast_hot | ff MOS, best-case passives, 3.0 V, 85 C | chosen code 5, 2.012 MHz, 50.4 dB at 8 MHz | trimmed rows | yes |
+| passives | ss MOS with best-case passives, ff MOS with worst-case | 1.981 to 1.996 MHz after trim | trimmed rows | yes |
+| mixer_cap | mixer of 2 and 20 pF | 2.213 MHz at tt, default code, 20 pF; 49.3 deg of loop margin at fast | f3db_default (5 pF), cf_loop_pm | no (f-3dB) |
+| iout_window | IOUT returned to VREF +- 0.25 V | offset shift within 0.006 uA, f-3dB unchanged | offset_systematic | yes |
+| tones | 20 uA at 8 and 16 MHz | output shift -0.067 uA at fast, input device at 18.8 uA or more | 0.5 uA aim, class A | yes |
+| overload | 40 uA at 200 kHz, then removed | back within 1 uA in 0.344 us | printed | yes |
+| bias_loss | IBIAS absent, or CODE4 open, then restored | Z1 and Z2 of both sections at a rail; back in 5.0 us | defined state, powerup | no (state) |
 
 ## 13. Open items
 
