@@ -34,9 +34,10 @@ The follower is a regulated common-gate stage. A PMOS common-gate device, in its
 carries the class-A bias plus the signal from F into a wide-swing cascode NMOS mirror whose
 copies drive Z and ZC. An error amplifier compares F with VREF and drives the common-gate
 gate, which keeps F within a fraction of a millivolt of VREF. The input impedance of the
-input follower (45 uA) is 67 ohm at 100 kHz and rises as an inductance to 1.15 kohm at 2 MHz,
-because XCCOMP sets the error amplifier's crossover for a stable loop with a 20 pF mixer. The follower bias is set by place: 45 uA for both followers of the first
-section and 30 uA in the second section.
+input follower (45 uA) is 67 ohm at 100 kHz and rises as an inductance to 1.15 kohm at 2 MHz
+(the model's block runs at tt, `doc/model.md`), because XCCOMP sets the error amplifier's
+crossover for a stable loop with a 20 pF mixer. The follower bias is set by place: 45 uA for
+both followers of the first section and 30 uA in the second section.
 
 The OTA is an NMOS pair with split tails and two triode devices between its sources,
 degenerated PMOS loads, and cascoded mirrors to its two outputs. Its gm is 251 uS at a
