@@ -84,7 +84,9 @@ the bench or run that covers it.
      - The input-loss estimate used 10 log instead of 20 log.
      - moderate
      - Input impedance at most 60 ohm at 100 kHz (-0.10 dB).
-     - ``trim`` (row gain_passband).
+     - ``trim`` (row gain_passband, -0.033 dB at worst). The input follower now
+       reads 67 ohm at 100 kHz at tt, above that aim, since XCCOMP was added for the
+       20 pF mixer (the model's block runs, ``doc/model.md``).
    * - R9
      - A lone follower in the loop bench has no DC path at Z, so Z runs to a rail.
      - moderate
