@@ -386,3 +386,7 @@ The two shape rows carry their three attempt records and the model's shape recor
 release. The shape rows need the followers' and OTAs' excess delay about three times lower. Their
 mirrors are long because the offset budget sets their area, and offset comes first in this
 receiver, so that step is left to a release that revisits the offset budget.
+
+A release run (`signoff run signoff/bbf.toml --release`, on a clean clone of this release's
+configuration) ended SIGNOFF OPEN with 19 of 21 spec items and every fault caught, because the
+two shape rows still count as open, so this release is not signed off.
