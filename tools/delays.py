@@ -1,0 +1,71 @@
+#!/usr/bin/env python3
+# =============================================================================
+# delays.py : excess delay of each integrator at one corner
+# =============================================================================
+"""Delay and pole of the follower and OTA in each of the four places.
+
+Each block is fitted as exp(-s tau) / (1 + s / wp) from 100 kHz to 10 MHz, as
+the channel model does, and its excess delay is tau + 1/wp. An integrator is
+the follower that feeds its capacitor and the OTA that reads it, so its delay
+is the follower's plus that of the OTA output that closes the loop.
+"""
+import argparse
+import math
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+from bbf import blocks, model, sim  # noqa: E402
+
+
+def excess_ns(delay, pole_hz):
+    return (delay + 1 / (2 * math.pi * pole_hz)) * 1e9
+
+
+def delays(run, code):
+    followers = blocks.follower_ac(run, code)
+    otas = blocks.ota_ac(run, code)
+    rows = []
+    for place in model.PLACES:
+        follower = model.follower_from_run(blocks.FREQS, followers[place], place)
+        ota = model.ota_from_run(blocks.FREQS, otas[place], place, 0.6)
+        cf_ns = excess_ns(follower.delay, follower.pole_hz)
+        xp_ns = excess_ns(ota.delay_p, ota.pole_p_hz)
+        xn_ns = excess_ns(ota.delay_n, ota.pole_n_hz)
+        rows.append({
+            "place": place,
+            "cf_tau_ns": follower.delay * 1e9, "cf_pole_mhz": follower.pole_hz / 1e6, "cf_ns": cf_ns,
+            "xp_tau_ns": ota.delay_p * 1e9, "xp_pole_mhz": ota.pole_p_hz / 1e6, "xp_ns": xp_ns,
+            "xn_tau_ns": ota.delay_n * 1e9, "xn_pole_mhz": ota.pole_n_hz / 1e6, "xn_ns": xn_ns,
+            "integrator_ns": cf_ns + 0.5 * (xp_ns + xn_ns),
+            "gm_us": ota.gp * 1e6,
+        })
+    return rows
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--code", type=int, default=12)
+    parser.add_argument("--cells", default=None, help="folder of cell files (default cells/)")
+    parser.add_argument("--out", default=None, help="run folder (default build/delays/CORNER)")
+    args = parser.parse_args()
+
+    out = pathlib.Path(args.out) if args.out else sim.ROOT / "build" / "delays" / args.corner
+    run = sim.Local(args.corner, out, cells=args.cells)
+    print(f"corner {args.corner}, code {args.code}")
+    print("| place | cf tau (ns) | cf pole (MHz) | cf (ns) | XP tau (ns) | XP pole (MHz) | XP (ns) "
+          "| XN tau (ns) | XN pole (MHz) | XN (ns) | integrator (ns) | gm (uS) |")
+    print("| --- " * 12 + "|")
+    for row in delays(run, args.code):
+        print(f"| {row['place']} | {row['cf_tau_ns']:.2f} | {row['cf_pole_mhz']:.1f} | {row['cf_ns']:.2f} "
+              f"| {row['xp_tau_ns']:.2f} | {row['xp_pole_mhz']:.1f} | {row['xp_ns']:.2f} "
+              f"| {row['xn_tau_ns']:.2f} | {row['xn_pole_mhz']:.1f} | {row['xn_ns']:.2f} "
+              f"| {row['integrator_ns']:.2f} | {row['gm_us']:.1f} |")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (sim.SimulationError, model.ModelError, ValueError) as error:
+        sys.exit(f"delays: {error}")
