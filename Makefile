@@ -6,16 +6,21 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER  ?= tt
 
-.PHONY: all main test signoff check blocks pending layout rules clean
+.PHONY: all deps main test signoff check blocks pending layout rules clean
 
 all: main
 
+# Python packages, installed only when one is missing
+deps:
+	@$(PYTHON) -c "import numpy, scipy, matplotlib, pytest" 2>/dev/null || \
+	    $(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
 # whole filter at typical: f-3dB, gain and the response plot
-main:
+main: deps
 	$(PYTHON) tools/response.py --corner $(CORNER) --plot doc/response_$(CORNER).png
 
 # own tests of the measurement code and bench plumbing
-test:
+test: deps
 	$(PYTHON) -m pytest -q tests
 
 # sign-off, whole, on every configuration
@@ -63,14 +68,18 @@ rules:
 
 # I/Q match, datasheet curves and the model report on the extracted section,
 # outside check.
-# SECTION is the flat netlist of signoff extract signoff/biquad_hq.toml.
-SECTION ?=
+# SECTION is the flat netlist of signoff extract signoff/biquad_hq.toml
+# (make extract writes it into build/extract).
+SECTION ?= build/extract/biquad_hq.spice
+
+.PHONY: extract
+extract: layout
+	signoff extract signoff/biquad_hq.toml --to build/extract
 CURVES  := response codes offset thd
 
 .PHONY: plots
 plots:
-	@test -n "$(SECTION)" || { echo "plots: SECTION is not set (the extracted biquad_hq netlist, from signoff extract signoff/biquad_hq.toml --to DIR)"; exit 1; }
-	@test -f "$(SECTION)" || { echo "plots: extracted biquad_hq netlist $(SECTION) missing"; exit 1; }
+	@test -f "$(SECTION)" || { echo "plots: extracted biquad_hq netlist $(SECTION) missing (make extract)"; exit 1; }
 	$(PYTHON) tools/iq_match.py --section-netlist $(SECTION) --jobs 2
 	for curve in $(CURVES); do \
 	    $(PYTHON) tools/curves.py $$curve --section-netlist $(SECTION) --jobs 2 || exit 1; \

@@ -70,6 +70,16 @@ def shape_error_db(freq, relative, f3db, ratio, order=4):
     return level_at(freq, relative, ratio * f3db) - float(prototype_db(ratio, order))
 
 
+def passband_error_db(freq, relative, f3db, low=0.1, high=0.9, order=4):
+    """Largest deviation from the prototype between low and high times f-3dB, with its sign."""
+    freq = np.asarray(freq, float)
+    inside = (freq >= low * f3db) & (freq <= high * f3db)
+    if np.count_nonzero(inside) < 5:
+        raise MeasureError(f"fewer than 5 points from {low:g} to {high:g} times f-3dB")
+    error = np.asarray(relative, float)[inside] - prototype_db(freq[inside] / f3db, order)
+    return float(error[np.argmax(np.abs(error))])
+
+
 def response_figures(freq, mag_db, reference=100e3, stop=8e6):
     """Gain at the reference, -3 dB frequency, peak, stop band and shape against the prototype."""
     gain = level_at(freq, mag_db, reference)
@@ -80,9 +90,11 @@ def response_figures(freq, mag_db, reference=100e3, stop=8e6):
         "gain_db": gain,
         "f3db_hz": f3db,
         "peak_db": float(np.max(relative[passband])),
+        "rise_db": float(np.max(relative)),
         "atten_db": -level_at(freq, relative, stop),
         "shape_2x_db": shape_error_db(freq, relative, f3db, 2),
         "shape_4x_db": shape_error_db(freq, relative, f3db, 4),
+        "flat_db": passband_error_db(freq, relative, f3db),
     }
 
 

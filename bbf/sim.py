@@ -120,12 +120,12 @@ def corner_header(name, mismatch=False, seed=1, at=None):
 class Local:
     """The same view of a corner for design runs outside sign-off."""
 
-    def __init__(self, corner, folder, mismatch=False, seed=1, cells=None):
+    def __init__(self, corner, folder, mismatch=False, seed=1, cells=None, at=None):
         self.cells = pathlib.Path(cells) if cells else ROOT / "cells"
         self.corner = corner
         self.folder = pathlib.Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
-        self.header = corner_header(corner, mismatch, seed)
+        self.header = corner_header(corner, mismatch, seed, at)
 
     def includes(self):
         files = [require_file(self.cells / pathlib.Path(relative).name, "cell file") for relative in LEAVES + UPPER]

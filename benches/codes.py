@@ -18,6 +18,7 @@ def main():
     print(f"f3db_min_mhz = {min(f3db):.5f}")
     print(f"f3db_max_mhz = {max(f3db):.5f}")
     print(f"step_max_pct = {measure.largest_step_pct(f3db):.4f}")
+    print(f"peak_code31_db = {figures[31]['rise_db']:.4f}")
 
 
 if __name__ == "__main__":

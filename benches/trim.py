@@ -19,6 +19,7 @@ def main():
     print(f"peak_db = {figures['peak_db']:.4f}")
     print(f"shape_2x_db = {figures['shape_2x_db']:.3f}")
     print(f"shape_4x_db = {figures['shape_4x_db']:.3f}")
+    print(f"flat_db = {figures['flat_db']:.3f}")
 
 
 if __name__ == "__main__":

@@ -15,7 +15,8 @@ cases that would fail at the worst corner with real loads. A second reading of
 the plan added four more cases. Each case below was worked through by hand
 against the plan's own numbers and the kit's model files. No limit was eased to
 close a case. A review of the first landing added the cases L1 to L4, each shown
-by a run of the landed channel.
+by a run of the landed channel. The plan of the second release (delay cut,
+tuning reach, I/Q match) was read once more in the same way and gave R11 to R14.
 
 2. Findings
 ===========
@@ -181,3 +182,46 @@ the bench or run that covers it.
        still leaves 1.7 dB at tt. Shorter mirrors would cost offset.
      - ``model``, ``tools/model_report.py`` and ``tools/model_shape.py``; the shape
        rows stay open with four records.
+   * - R11
+     - A passive lead resistor in series with each integrating capacitor cannot
+       hold the passband and the transition band together. With the capacitors at
+       C1/C2 = Q^2 at tt, Rz*C of 16 ns leaves +0.48 dB at 0.75 times f-3dB and
+       +0.7 dB at 4 times, and 20 ns gives +0.13 dB and +6.1 dB, because the lead
+       is flat only where w*tau is small and w*tau is 0.92 at 8 MHz.
+     - serious
+     - The delay is cut where it arises, in the OTA's and the follower's mirrors,
+       to at most 5 ns per integrator at tt, and the capacitors are refitted. A
+       lead element is left only for what remains.
+     - ``trim`` (project rows passband_flat, response_shape_2x and
+       response_shape_4x at every corner); ``tools/delays.py`` records each
+       integrator's delay at every corner.
+   * - R12
+     - A passive lead follows the passive corners while the delay follows the
+       transistors. At cold, rppd and MIM make Rz*C 1.20 times tt while the delay
+       stays at 0.99 times, which over-compensates by 22 % (+3.4 dB at 2 times and
+       +9 dB at 4 times f-3dB).
+     - serious
+     - No passive lead. The mirror leads sit across the degeneration resistors, so
+       their zero follows the mirror pole. Cold and both crossed passive cases are
+       in the capacitor fit.
+     - ``trim`` at cold; ``tools/channel_fit.py`` with the cases cold,
+       slow:res=bcs,cap=bcs and fast:res=wcs,cap=wcs; the crossing run of the
+       crossed passives with the shape printed.
+   * - R13
+     - The local loop gain of a lead element grows with the code and the passives
+       (0.58 to 0.60 at code 31 against 0.43 at tt), so a lead can peak at high
+       frequency at the top code.
+     - moderate
+     - Each lead is read at code 31 and the channel's response is run to 100 MHz
+       at code 31 at every corner.
+     - ``codes`` (project row peak_code31 at every corner).
+   * - R14
+     - The tuning reach was planned with release 1's f-3dB slope over the code,
+       which the delay's Q rise inflates. Without it the slope follows the OTA's
+       gm exponent of about 0.68, and the unit count of the fixed part must come
+       down to near 25 to cover the corner spread.
+     - moderate
+     - The fixed part of the DAC is set from the slope measured at codes 0 and 31
+       on the new channel at every corner.
+     - ``codes`` (code_step and the project rows reach_code0 and reach_code31 at
+       every corner).

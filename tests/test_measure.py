@@ -65,6 +65,46 @@ def test_steeper_response_reads_negative():
     assert figures["shape_4x_db"] < -23
 
 
+def test_rise_reaches_past_the_stop_band():
+    # a resonance at 50 MHz lifts the response 1 dB above the passband there, beyond the 8 MHz peak window
+    resonance = 1.0 * np.exp(-(np.log(FREQ / 50e6) / 0.05) ** 2)
+    figures = measure.response_figures(FREQ, np.maximum(butterworth_db(FREQ, 2e6), -200) * (FREQ < 30e6) + resonance)
+    assert figures["rise_db"] == pytest.approx(1.0, abs=0.05)
+    assert figures["peak_db"] < 0.01
+    assert measure.response_figures(FREQ, butterworth_db(FREQ, 2e6))["rise_db"] < 0.01
+
+
+def test_prototype_passband_is_flat():
+    figures = measure.response_figures(FREQ, butterworth_db(FREQ, 2e6))
+    assert figures["flat_db"] == pytest.approx(0, abs=0.02)
+
+
+def test_passband_droop_and_lift_keep_their_sign():
+    # a real pole at 4 MHz droops the passband by about 0.2 dB at 0.9 x f-3dB
+    pole = -10 * np.log10(1 + (FREQ / 4e6) ** 2)
+    low = measure.response_figures(FREQ, butterworth_db(FREQ, 2e6) + pole)
+    assert -0.5 < low["flat_db"] < -0.1
+    high = measure.response_figures(FREQ, butterworth_db(FREQ, 2e6) - pole)
+    assert 0.1 < high["flat_db"] < 0.5
+
+
+def test_passband_window_reads_the_larger_error():
+    # a dip of 0.8 dB and a lift of 0.3 dB, each placed low and high in the passband
+    def bump(height, at):
+        return height * np.exp(-(np.log(FREQ / at) / 0.1) ** 2)
+
+    for first, second in ((0.4e6, 1.6e6), (1.6e6, 0.4e6)):
+        figures = measure.response_figures(FREQ, butterworth_db(FREQ, 2e6) + bump(-0.8, first) + bump(0.3, second))
+        assert figures["flat_db"] == pytest.approx(-0.8, abs=0.05)
+        figures = measure.response_figures(FREQ, butterworth_db(FREQ, 2e6) + bump(0.8, first) + bump(-0.3, second))
+        assert figures["flat_db"] == pytest.approx(0.8, abs=0.05)
+
+
+def test_passband_with_too_few_points_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.passband_error_db(FREQ[::100], np.zeros(5), 2e6)
+
+
 def test_shape_beyond_the_sweep_fails():
     short = FREQ[FREQ < 6e6]
     with pytest.raises(measure.MeasureError):

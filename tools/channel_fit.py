@@ -3,8 +3,13 @@
 # channel_fit.py : section capacitors fitted on the channel response
 # =============================================================================
 """Fit C1 and C2 of both sections so that the whole channel's magnitude follows
-the fourth-order Butterworth prototype from below f-3dB to 4 times f-3dB, with
-f-3dB at 2 MHz at the default code.
+the fourth-order Butterworth prototype from 0.1 to 4 times f-3dB, with f-3dB at
+2 MHz at the default code at the first case.
+
+Further cases (--case CORNER or CORNER:KEY=VALUE,...) add their shape to the
+residual, so that the capacitors hold over the corners and the crossed passives
+(slow:res=bcs,cap=bcs is ss MOS with best-case passives). Each case keeps its
+own f-3dB, since the code is chosen at each corner.
 
 A section fitted alone on its complex response is set by the loop delay's phase,
 and its magnitude then runs with a higher f0 and a lower Q than intended, which
@@ -14,6 +19,7 @@ interleaves them in one array); the unit sides are printed for the cell files,
 where they are entered by hand.
 """
 import argparse
+import concurrent.futures
 import math
 import pathlib
 import shutil
@@ -28,8 +34,9 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from biquad_fit import mim, mim_pattern, mim_side, mim_units  # noqa: E402
 
 NODES = [("biquad_lq", "Z1"), ("biquad_lq", "Z2"), ("biquad_hq", "Z1"), ("biquad_hq", "Z2")]
-RATIOS = [0.5, 0.8, 1.25, 1.5, 2.0, 3.0, 4.0]
-WEIGHTS = [1.0, 1.0, 1.0, 1.0, 2.0, 1.0, 2.0]  # the shape rows are held at 2 and 4 times f-3dB
+# the passband is held to 0.5 dB, the shape at 2 and 4 times f-3dB to 1 dB
+RATIOS = [0.1, 0.3, 0.5, 0.7, 0.8, 0.9, 1.25, 1.5, 2.0, 3.0, 4.0]
+WEIGHTS = [2.0, 2.0, 2.0, 2.0, 2.0, 2.0, 1.0, 1.0, 2.0, 1.0, 2.0]
 TARGET_HZ = 2e6
 CORNER_WEIGHT = 20.0        # dB of residual per decade of f-3dB error
 
@@ -54,9 +61,21 @@ def write_sides(folder, sides):
         path.write_text(text)
 
 
+def parse_case(text):
+    """CORNER or CORNER:KEY=VALUE,... into (corner, {key: value})."""
+    corner, _, rest = text.partition(":")
+    at = {}
+    for item in filter(None, rest.split(",")):
+        key, equals, value = item.partition("=")
+        if not equals or not key or not value:
+            raise ValueError(f"case {text!r}: {item!r} is not KEY=VALUE")
+        at[key] = float(value) if key in ("vdd", "temp") else value
+    return corner, at
+
+
 class Channel:
-    def __init__(self, corner, code, cells, folder, tied=(), section_netlist=None):
-        self.corner, self.code, self.folder = corner, code, folder
+    def __init__(self, cases, code, cells, folder, tied=(), section_netlist=None, jobs=1):
+        self.cases, self.code, self.folder, self.jobs = cases, code, folder, jobs
         self.trial = folder / "cells"
         copy_cells(cells, self.trial, section_netlist)
         self.units = [mim_units(self.trial, section, node) for section, node in NODES]
@@ -77,26 +96,37 @@ class Channel:
         units = [sum(map(mim, units)) / len(units) for units in self.units]
         return [unit for (section, node), unit in zip(NODES, units) if not (section in self.tied and node == "Z2")]
 
+    def case_response(self, index):
+        corner, at = self.cases[index]
+        run = sim.Local(corner, self.folder / f"case{index}", cells=self.trial, at=at)
+        figures = channel.responses(run, [self.code], name="fit")[self.code]
+        table = measure.read_table(run.folder / f"fit_code{self.code}", 2)
+        return figures, table
+
     def response(self, parameters):
         sides = [mim_side(unit) for unit in self.unit_capacitances(parameters)]
         write_sides(self.trial, sides)
-        run = sim.Local(self.corner, self.folder, cells=self.trial)
         self.count += 1
-        return channel.responses(run, [self.code], name="fit")[self.code], sides
+        with concurrent.futures.ThreadPoolExecutor(self.jobs) as pool:
+            results = list(pool.map(self.case_response, range(len(self.cases))))
+        return results, sides
 
     def residual(self, log_units):
-        figures, _ = self.response(np.exp(log_units))
-        table = measure.read_table(self.folder / f"fit_code{self.code}", 2)
-        relative = table[:, 1] - figures["gain_db"]
-        shape = [weight * measure.shape_error_db(table[:, 0], relative, figures["f3db_hz"], ratio)
-                 for ratio, weight in zip(RATIOS, WEIGHTS)]
-        corner = CORNER_WEIGHT * math.log10(figures["f3db_hz"] / TARGET_HZ)
-        return np.array(shape + [corner])
+        results, _ = self.response(np.exp(log_units))
+        errors = []
+        for figures, table in results:
+            relative = table[:, 1] - figures["gain_db"]
+            errors += [weight * measure.shape_error_db(table[:, 0], relative, figures["f3db_hz"], ratio)
+                       for ratio, weight in zip(RATIOS, WEIGHTS)]
+        corner = CORNER_WEIGHT * math.log10(results[0][0]["f3db_hz"] / TARGET_HZ)
+        return np.array(errors + [corner])
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--case", action="append", default=None,
+                        help="CORNER or CORNER:KEY=VALUE,... (repeat); the first sets f-3dB (default tt)")
+    parser.add_argument("-j", "--jobs", type=int, default=1, help="cases run side by side")
     parser.add_argument("--code", type=int, default=12)
     parser.add_argument("--cells", default=str(sim.ROOT / "cells"), help="folder of the cell files to start from")
     parser.add_argument("--out", default=None, help="run folder (default build/channel_fit/CORNER)")
@@ -108,20 +138,24 @@ def main():
                         help="most solver steps; each also takes one channel run per free unit size")
     args = parser.parse_args()
 
-    folder = pathlib.Path(args.out) if args.out else sim.ROOT / "build" / "channel_fit" / args.corner
-    fit = Channel(args.corner, args.code, pathlib.Path(args.cells), folder, args.tie, args.section_netlist)
+    cases = [parse_case(text) for text in (args.case or ["tt"])]
+    folder = pathlib.Path(args.out) if args.out else sim.ROOT / "build" / "channel_fit" / cases[0][0]
+    fit = Channel(cases, args.code, pathlib.Path(args.cells), folder, args.tie, args.section_netlist, args.jobs)
     start = np.log(fit.start())
     before = fit.residual(start)
     result = least_squares(fit.residual, start, diff_step=0.01, max_nfev=args.evaluations)
     after = fit.residual(result.x)
-    figures, sides = fit.response(np.exp(result.x))
+    results, sides = fit.response(np.exp(result.x))
     capacitances = [unit * len(units) for unit, units in zip(fit.unit_capacitances(np.exp(result.x)), fit.units)]
 
     print(f"runs = {fit.count}")
-    for ratio, weight, error_before, error_after in zip(RATIOS, WEIGHTS, before, after):
-        print(f"shape_{ratio:g}x_db = {error_after / weight:.3f}  (from {error_before / weight:.3f})")
-    print(f"f3db_mhz = {figures['f3db_hz'] / 1e6:.4f}")
-    print(f"peak_db = {figures['peak_db']:.4f}")
+    for index, ((corner, at), (figures, _)) in enumerate(zip(cases, results)):
+        name = corner + "".join(f" {key}={value}" for key, value in sorted(at.items()))
+        print(f"case {name}: f3db_mhz = {figures['f3db_hz'] / 1e6:.4f}, peak_db = {figures['peak_db']:.4f}, "
+              f"flat_db = {figures['flat_db']:.3f}")
+        span = slice(index * len(RATIOS), (index + 1) * len(RATIOS))
+        for ratio, weight, error_before, error_after in zip(RATIOS, WEIGHTS, before[span], after[span]):
+            print(f"  shape_{ratio:g}x_db = {error_after / weight:.3f}  (from {error_before / weight:.3f})")
     for (section, node), capacitance, side, units in zip(NODES, capacitances, sides, fit.units):
         print(f"{section}_{node.lower()}_pf = {capacitance * 1e12:.3f}")
         print(f"{section}_{node.lower()}_unit_um = {side:.2f}  ({len(units)} units)")
@@ -130,5 +164,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (sim.SimulationError, measure.MeasureError) as error:
+    except (sim.SimulationError, measure.MeasureError, ValueError) as error:
         sys.exit(f"channel_fit: {error}")
