@@ -7,9 +7,9 @@
 * ------------------------------------------------------------
 * Tail bias
 * ------------------------------------------------------------
-XMT    IT   IT   VSS  VSS sg13_hv_nmos w=16u l=2u ng=4     ; 4 units at I_IT, puts IT at 0.8 to 1.0 V
-XMTA   TA   IT   VSS  VSS sg13_hv_nmos w=16u l=2u ng=4     ; equal to XMT, half tail = I_IT
-XMTB   TB   IT   VSS  VSS sg13_hv_nmos w=16u l=2u ng=4     ; equal to XMT
+XMT    IT   IT   VSS  VSS sg13_hv_nmos w=32u l=4u ng=4     ; 4 units at I_IT, 128 um2 for gm match, IT at 0.8 to 1.0 V
+XMTA   TA   IT   VSS  VSS sg13_hv_nmos w=32u l=4u ng=4     ; equal to XMT, half tail = I_IT
+XMTB   TB   IT   VSS  VSS sg13_hv_nmos w=32u l=4u ng=4     ; equal to XMT
 
 * ------------------------------------------------------------
 * Input pair
@@ -81,16 +81,45 @@ XNBOC  XP   CN   EBO  VSS sg13_hv_nmos w=32u l=0.5u ng=4   ; equal to XNAC
 * current density, so the mirror Vds tracks the degeneration drop over code and
 * corner. XNBN is fed from a plain PMOS diode, because a degenerated copy of
 * XPBP runs out of Vds at 3.0 V and the top code.
-XMB    CP   IT   VSS  VSS sg13_hv_nmos w=3.2u l=2u ng=1    ; I_IT / 5
+XMB    CP   IT   VSS  VSS sg13_hv_nmos w=6.45u l=4u ng=1   ; I_IT / 5, 1 % wide to hold CP at the long tail
 XRBP   VDD  SBP  VSS rppd w=1u l=332u                      ; 0.54 V at I_IT / 5
 XPBP   CP   CP   SBP  VDD sg13_hv_pmos w=8u l=0.5u ng=1    ; PMOS cascode density
 
-XMB2   PG   IT   VSS  VSS sg13_hv_nmos w=1.6u l=2u ng=1    ; I_IT / 10
+XMB2   PG   IT   VSS  VSS sg13_hv_nmos w=3.36u l=4u ng=1   ; I_IT / 10, 5 % wide to hold CN at the long tail
 XPD    PG   PG   VDD  VDD sg13_hv_pmos w=4u l=1u ng=1      ; plain diode for the NMOS-side feed
 XPN    CN   PG   VDD  VDD sg13_hv_pmos w=8u l=1u ng=2      ; 2 x XPD, I_IT / 5 into XNBN
 
 XNBN   CN   CN   SBN  VSS sg13_hv_nmos w=6.4u l=0.5u ng=1  ; NMOS cascode density
 XRBN   SBN  VSS  VSS rppd w=1u l=310u                      ; 0.54 V at I_IT / 5, balances XNA and XNAC margins
+
+* ------------------------------------------------------------
+* Lead capacitors
+* ------------------------------------------------------------
+* The copy leads bypass only the copies' degeneration, so each zero sits on
+* its diode pole with R in both and the DC ratio is untouched. The pair lead
+* sits across the triode degeneration, whose resistance follows 1/gm, so its
+* zero follows the code and corner. The pair units alternate in direction so
+* that TA and TB carry equal bottom plates. All units are 14.3 um squares.
+XCL1A1 VDD  S1A  cap_cmim w=14.3u l=14.3u            ; two units, 0.61 pF, zero on the D1 pole
+XCL1A2 VDD  S1A  cap_cmim w=14.3u l=14.3u            ; equal to XCL1A1
+XCL1B1 VDD  S1B  cap_cmim w=14.3u l=14.3u            ; equal to XCL1A1
+XCL1B2 VDD  S1B  cap_cmim w=14.3u l=14.3u            ; equal to XCL1A1
+XCL2A1 VDD  S2A  cap_cmim w=14.3u l=14.3u            ; equal to XCL1A1, zero on the D2 pole
+XCL2A2 VDD  S2A  cap_cmim w=14.3u l=14.3u            ; equal to XCL1A1
+XCL2B1 VDD  S2B  cap_cmim w=14.3u l=14.3u            ; equal to XCL1A1
+XCL2B2 VDD  S2B  cap_cmim w=14.3u l=14.3u            ; equal to XCL1A1
+XCLAO  SAO  VSS  cap_cmim w=14.3u l=14.3u            ; one unit, 0.31 pF, under the GA pole so code 31 stays flat
+XCLBO  SBO  VSS  cap_cmim w=14.3u l=14.3u            ; equal to XCLAO
+XCLT1  TA   TB   cap_cmim w=14.3u l=14.3u            ; ten units, 3.1 pF, peak below 1 dB at code 0
+XCLT2  TB   TA   cap_cmim w=14.3u l=14.3u            ; equal to XCLT1
+XCLT3  TA   TB   cap_cmim w=14.3u l=14.3u            ; equal to XCLT1
+XCLT4  TB   TA   cap_cmim w=14.3u l=14.3u            ; equal to XCLT1
+XCLT5  TA   TB   cap_cmim w=14.3u l=14.3u            ; equal to XCLT1
+XCLT6  TB   TA   cap_cmim w=14.3u l=14.3u            ; equal to XCLT1
+XCLT7  TA   TB   cap_cmim w=14.3u l=14.3u            ; equal to XCLT1
+XCLT8  TB   TA   cap_cmim w=14.3u l=14.3u            ; equal to XCLT1
+XCLT9  TA   TB   cap_cmim w=14.3u l=14.3u            ; equal to XCLT1
+XCLT10 TB   TA   cap_cmim w=14.3u l=14.3u            ; equal to XCLT1
 
 * ------------------------------------------------------------
 * Estimated wiring
