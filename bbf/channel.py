@@ -6,6 +6,7 @@ import numpy as np
 from bbf import measure, sim
 
 CODES = range(32)
+DEFAULT_CODE = 12
 TARGET_HZ = 2e6
 SWEEP = "ac dec 50 10k 100meg"
 

@@ -5,7 +5,7 @@ import numpy as np
 
 from bbf import blocks, channel, model, noise, sim
 
-DEFAULT_CODE = 12
+DEFAULT_CODE = channel.DEFAULT_CODE
 EDGE_CODES = (0, 31)
 SAMPLES = 40
 PEAK_A = 20e-6

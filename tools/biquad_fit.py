@@ -20,7 +20,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-from bbf import measure, sim  # noqa: E402
+from bbf import channel, measure, sim  # noqa: E402
 
 # design Q and the bias pins each section has in the channel
 SECTIONS = {
@@ -105,7 +105,7 @@ def mim_units(cells, section, node):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--code", type=int, default=12)
+    parser.add_argument("--code", type=int, default=channel.DEFAULT_CODE)
     parser.add_argument("--cells", default=None, help="folder of trial cell files (default cells/)")
     args = parser.parse_args()
 

@@ -38,7 +38,7 @@ NODES = [("biquad_lq", "Z1"), ("biquad_lq", "Z2"), ("biquad_hq", "Z1"), ("biquad
 RATIOS = [0.1, 0.3, 0.5, 0.7, 0.8, 0.9, 1.25, 1.5, 2.0, 3.0, 4.0]
 WEIGHTS = [2.0, 2.0, 2.0, 2.0, 2.0, 2.0, 1.0, 1.0, 2.0, 1.0, 2.0]
 TARGET_HZ = 2e6
-CORNER_WEIGHT = 20.0        # dB of residual per decade of f-3dB error
+CORNER_WEIGHT = 400.0       # dB of residual per decade of f-3dB error, about 1 dB for 0.6 %
 
 
 def copy_cells(source, folder, section_netlist=None):
@@ -127,7 +127,7 @@ def main():
     parser.add_argument("--case", action="append", default=None,
                         help="CORNER or CORNER:KEY=VALUE,... (repeat); the first sets f-3dB (default tt)")
     parser.add_argument("-j", "--jobs", type=int, default=1, help="cases run side by side")
-    parser.add_argument("--code", type=int, default=12)
+    parser.add_argument("--code", type=int, default=channel.DEFAULT_CODE)
     parser.add_argument("--cells", default=str(sim.ROOT / "cells"), help="folder of the cell files to start from")
     parser.add_argument("--out", default=None, help="run folder (default build/channel_fit/CORNER)")
     parser.add_argument("--section-netlist", default=None,

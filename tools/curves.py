@@ -20,7 +20,7 @@ from iq_match import command_line, jobs_option, run_parallel, section_cells, MOS
 
 CORNERS = ["tt", "slow", "fast", "cold"]
 COLOURS = {"tt": "tab:blue", "slow": "tab:red", "fast": "tab:green", "cold": "tab:purple"}
-CODE = 12
+CODE = channel.DEFAULT_CODE
 SEEDS = range(1, 41)
 DOC = sim.ROOT / "doc"
 RECORD = DOC / "curves.txt"
@@ -148,7 +148,7 @@ def codes(args, cells):
     axis.legend(loc="upper left", fontsize=8)
     save(figure, args.plot)
 
-    lines = [f"{'corner':<8}{'min_mhz':>10}{'max_mhz':>10}{'code12_mhz':>12}{'step_max_pct':>14}"]
+    lines = [f"{'corner':<8}{'min_mhz':>10}{'max_mhz':>10}{f'code{CODE}_mhz':>12}{'step_max_pct':>14}"]
     for corner, f3db in results.items():
         lines.append(f"{corner:<8}{min(f3db):>10.4f}{max(f3db):>10.4f}{f3db[CODE]:>12.4f}"
                      f"{measure.largest_step_pct(f3db):>14.3f}")

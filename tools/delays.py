@@ -15,7 +15,7 @@ import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-from bbf import blocks, model, sim  # noqa: E402
+from bbf import blocks, channel, model, sim  # noqa: E402
 
 
 def excess_ns(delay, pole_hz):
@@ -46,7 +46,7 @@ def delays(run, code):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--code", type=int, default=12)
+    parser.add_argument("--code", type=int, default=channel.DEFAULT_CODE)
     parser.add_argument("--cells", default=None, help="folder of cell files (default cells/)")
     parser.add_argument("--out", default=None, help="run folder (default build/delays/CORNER)")
     args = parser.parse_args()

@@ -24,7 +24,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from bbf import channel, measure, sim  # noqa: E402
 
 CORNER = "tt"
-CODE = 12
+CODE = channel.DEFAULT_CODE
 SEEDS = range(1, 41)
 SWEEP = "ac lin 37 100k 1.9meg"
 TABLE_HZ = [0.1e6, 0.5e6, 1.0e6, 1.5e6, 1.9e6]

@@ -37,7 +37,7 @@ def plot(table, figures, corner, code, path):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--code", type=int, default=12)
+    parser.add_argument("--code", type=int, default=channel.DEFAULT_CODE)
     parser.add_argument("--plot", default=None)
     args = parser.parse_args()
 

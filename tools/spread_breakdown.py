@@ -298,7 +298,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--cells", default=None, help="cell folder (default cells/ of the project)")
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--code", type=int, default=12)
+    parser.add_argument("--code", type=int, default=channel.DEFAULT_CODE)
     parser.add_argument("--samples", type=int, default=40)
     parser.add_argument("--jobs", "-j", type=int, default=MAX_JOBS)
     parser.add_argument("--groups", default=None, help="comma-separated group names to run (default every group)")
