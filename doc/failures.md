@@ -231,3 +231,50 @@ between the model and the prototype at tt and 4.4 dB at slow. The corner spread 
 excess delay of the followers and OTAs (OTA output pole 17.4 to 24.0 MHz, follower gain pole
 24 to 34 MHz over the corners, `doc/model.md`), whose mirrors are long because the offset
 budget sets their area. The two shape rows stay open with these four records.
+
+## 24. Mirror leads alone left half the OTA delay
+
+Lead capacitors across the degeneration resistors of the OTA's mirror copies brought the
+OTA's excess delay from 9.5 ns only to 3.7 to 4 ns, with 1.0 to 1.6 dB of peaking in gm at
+cold and code 31 (`python3 tools/delays.py` on the trial cells). About 2.7 ns stays on each
+diode node (its own gate and the cascodes against 1/gm). A second lead, a MIM across the
+pair's triode degeneration between TA and TB, takes the rest. Its resistance follows 1/gm
+over the code, so its zero moves with the bias.
+
+## 25. Pair lead checked at the top code only
+
+The first choice of pair lead kept the peaking of gm below 1 dB at code 31 but gave 1.1 to
+1.3 dB at code 0 at every corner, because the triode resistance rises at low tail current and
+the lead's zero moves down with it. Units were moved from the pair lead to the mirror leads,
+and the peaking is now read at codes 0, 12 and 31.
+
+## 26. Longer tail mirror starved the cascode bias
+
+The OTA tail devices went from 16/2 to 32/4 um for gm matching. The cascode bias copies XMB
+and XMB2 were left at the old size, so CN fell 49 mV and the slow headroom of XNAO dropped to
+60 mV (crossing run headroom). Both were redrawn at the new length, 1 % and 5 % wide, which
+restored CP and CN.
+
+## 27. Shorter mirror gates cost offset
+
+Shorter OTA mirror gates (PMOS diode at L 0.9 um, NMOS at L 2.0 um) gave 7.9 and 8.7 ns of
+OTA delay but raised the offset sum sigma from 0.185 to 0.209 and 0.225 uA (bota_offset over
+40 seeds). They were not taken. In the follower, a 32/1 um mirror with 4 kohm raised the Z
+error sigma to 0.283 uA; 40/1 um with 7 kohm brought it to 0.178 uA.
+
+## 28. Bias DAC units set a fifth of the f-3dB spread
+
+The first breakdown of the f-3dB spread by device group (`python3 tools/spread_breakdown.py`,
+tt, 40 seeds) gave 0.95 %, of which the DAC's reference and units were 0.38 % and its IT
+outputs 0.21 %. The units were 10 um2 NMOS and 16 um2 PMOS. At four times the area and the
+same W/L these fell to 0.19 % and 0.10 %. The same change shortened XRP, which gave the DAC's
+PMOS cascode XMPC0 193 mV of drain room at slow and code 31 in place of 92 mV.
+
+## 29. Sign-off runs on the schematic read stale cell copies
+
+`signoff sim ... --schematic` names build/lvs/biquad_hq.spice and its subcells, which `make
+layout` copies from cells/ without the wire estimates. Those copies are read ahead of the
+cells' own files, so a run after a cell edit and before `make layout` simulates the old cf
+and bota, and every run of that kind leaves out their wire estimates (f-3dB 1.957 MHz against
+2.178 MHz at tt). Design runs use the project's own tools, which read cells/ directly, and
+`make layout` is run before a sign-off run.
