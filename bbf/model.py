@@ -8,10 +8,10 @@ Each section follows the ZC-CFTA biquad of the datasheet,
     s C1 V1 = Iin - gm1 V1 - gm2 V2,   s C2 V2 = gm1 V1,   Iout = gm2 V2,
 
 with each ideal term replaced by what the transistors add: the follower's
-current gain a(s) = -alpha exp(-s tau) / (1 + s / wp), its input impedance
+current gain a(s) = -alpha exp(-s tau) (1 + s / wz) / (1 + s / wp), its input impedance
 Zin(s) = r / (1 + A(s)) with the error amplifier's gain A(s) = A0 / ((1 + s / wa)
 (1 + s / wb)) and its output admittance at Z, and for the
-OTA a signed transconductance per output g(s) = g0 exp(-s tau) / (1 + s / wp),
+OTA a signed transconductance per output g(s) = g0 exp(-s tau) (1 + s / wz) / (1 + s / wp),
 its input capacitance and the admittance of each output. gm follows the tail
 current as I^a. The capacitors carry their extracted wiring.
 """
@@ -34,6 +34,11 @@ class ModelError(ValueError):
 # -----------------------------------------------------------------------------
 # blocks
 # -----------------------------------------------------------------------------
+def lead(s, zero_hz):
+    """1 + s / wz, or 1 where the block has no zero."""
+    return 1 + s / (2 * math.pi * zero_hz) if math.isfinite(zero_hz) else np.ones_like(s)
+
+
 @dataclasses.dataclass(frozen=True)
 class Follower:
     alpha: float
@@ -45,9 +50,10 @@ class Follower:
     amp_second_hz: float
     gz: float
     cz: float
+    zero_hz: float = math.inf
 
     def gain(self, s):
-        return -self.alpha * np.exp(-s * self.delay) / (1 + s / (2 * math.pi * self.pole_hz))
+        return -self.alpha * np.exp(-s * self.delay) * lead(s, self.zero_hz) / (1 + s / (2 * math.pi * self.pole_hz))
 
     def zin(self, s):
         """1/gm of the common-gate device, divided by one plus the error amplifier's gain."""
@@ -73,12 +79,14 @@ class Ota:
     con: float
     bias: float
     exponent: float
+    zero_p_hz: float = math.inf
+    zero_n_hz: float = math.inf
 
     def gain_p(self, s):
-        return self.gp * np.exp(-s * self.delay_p) / (1 + s / (2 * math.pi * self.pole_p_hz))
+        return self.gp * np.exp(-s * self.delay_p) * lead(s, self.zero_p_hz) / (1 + s / (2 * math.pi * self.pole_p_hz))
 
     def gain_n(self, s):
-        return self.gn * np.exp(-s * self.delay_n) / (1 + s / (2 * math.pi * self.pole_n_hz))
+        return self.gn * np.exp(-s * self.delay_n) * lead(s, self.zero_n_hz) / (1 + s / (2 * math.pi * self.pole_n_hz))
 
     def at_bias(self, bias):
         """The same OTA at another tail current, gm scaled by the current exponent."""
@@ -369,6 +377,40 @@ def fit_delay_pole(freqs, values, what):
     return fit.x[0] * 1e-9, 10 ** fit.x[1]
 
 
+def fit_delay_pole_zero(freqs, values, what):
+    """Delay, pole and zero of values / values(lowest f) as exp(-s tau) (1 + s / wz) / (1 + s / wp).
+
+    A lead that cancels a mirror pole leaves a gain that rises a little before it falls,
+    which a delay and a pole alone cannot follow. The zero is dropped (returned as
+    infinity) where no start converges or it does not lower the residual by a third.
+    """
+    freqs = np.asarray(freqs, dtype=float)
+    values = _check_table(freqs, values, what)
+    band = _band(freqs)
+    ratio = values[band] / values[0].real
+    s = 2j * math.pi * freqs[band]
+
+    def residual(x):
+        delay_ns, log_pole, log_zero = x
+        shape = (np.exp(-s * delay_ns * 1e-9) * (1 + s / (2 * math.pi * 10 ** log_zero))
+                 / (1 + s / (2 * math.pi * 10 ** log_pole)))
+        error = shape / ratio - 1
+        return np.concatenate([error.real, error.imag])
+
+    delay, pole = fit_delay_pole(freqs, values, what)
+    plain = residual([delay * 1e9, math.log10(pole), 12.0])
+    best = None
+    for log_zero in (6.5, 7.0, 7.5, 8.0):
+        fit = optimize.least_squares(residual, [delay * 1e9, min(math.log10(pole), 9.5), log_zero],
+                                     bounds=([-50.0, 6.0, 6.0], [50.0, 10.0, 10.0]), xtol=1e-12, ftol=1e-12,
+                                     max_nfev=400)
+        if fit.success and (best is None or fit.cost < best.cost):
+            best = fit
+    if best is None or best.cost > 0.64 * 0.5 * float(np.sum(plain ** 2)):
+        return delay, pole, math.inf
+    return best.x[0] * 1e-9, 10 ** best.x[1], 10 ** best.x[2]
+
+
 def fit_zin(freqs, zin, what="follower Zin"):
     """1/gm, loop gain A0 and the two amplifier poles of Zin = r (1 + A(s))^-1 over the band."""
     freqs = np.asarray(freqs, dtype=float)
@@ -407,11 +449,11 @@ def follower_from_run(freqs, record, place):
     alpha = -float(a[0].real)
     if not 0.5 < alpha < 1.5:
         raise ModelError(f"{what}: current gain {a[0]} is not near -1")
-    delay, pole = fit_delay_pole(freqs, a, what + " gain")
+    delay, pole, zero = fit_delay_pole_zero(freqs, a, what + " gain")
     r_cg, loop_gain, amp_pole, amp_second = fit_zin(freqs, record["zin"], what + " Zin")
     # the runs give the current out of the pin, the model the admittance into it
     gz, cz = conductance_capacitance(freqs, -np.asarray(record["yz"]), what + " Z admittance")
-    return Follower(alpha, delay, pole, r_cg, loop_gain, amp_pole, amp_second, gz, cz)
+    return Follower(alpha, delay, pole, r_cg, loop_gain, amp_pole, amp_second, gz, cz, zero)
 
 
 def ota_from_run(freqs, record, place, exponent):
@@ -420,13 +462,13 @@ def ota_from_run(freqs, record, place, exponent):
     gn = _check_table(freqs, record["gn"], what + " XN")
     if not (gp[0].real > 0 > gn[0].real):
         raise ModelError(f"{what}: XP {gp[0]} and XN {gn[0]} do not have opposite signs")
-    delay_p, pole_p = fit_delay_pole(freqs, gp, what + " XP")
-    delay_n, pole_n = fit_delay_pole(freqs, gn, what + " XN")
+    delay_p, pole_p, zero_p = fit_delay_pole_zero(freqs, gp, what + " XP")
+    delay_n, pole_n, zero_n = fit_delay_pole_zero(freqs, gn, what + " XN")
     _, cin = conductance_capacitance(freqs, record["yin"], what + " input")
     gop, cop = conductance_capacitance(freqs, -np.asarray(record["yp"]), what + " XP admittance")
     gon, con = conductance_capacitance(freqs, -np.asarray(record["yn"]), what + " XN admittance")
     return Ota(float(gp[0].real), float(gn[0].real), delay_p, delay_n, pole_p, pole_n, cin, gop, cop, gon, con,
-               record["it_ua"] * 1e-6, exponent)
+               record["it_ua"] * 1e-6, exponent, zero_p, zero_n)
 
 
 def gm_exponent(low_record, high_record):

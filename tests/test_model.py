@@ -175,6 +175,26 @@ def test_follower_fit_recovers_its_parameters():
     assert follower.cz == pytest.approx(0.4e-12, rel=1e-3)
 
 
+def test_plain_delay_and_pole_keep_no_zero():
+    follower = model.follower_from_run(FREQS, follower_record(), "hq1")
+    assert math.isinf(follower.zero_hz)
+
+
+def test_lead_is_followed_by_its_zero():
+    # a gain that rises 0.3 dB by 10 MHz before it falls, as a lead-compensated mirror gives
+    s = 2j * math.pi * FREQS
+    shape = np.exp(-s * 2e-9) * (1 + s / (2 * math.pi * 15e6)) / (1 + s / (2 * math.pi * 25e6))
+    record = {**ota_record(), "gp": 250e-6 * shape, "gn": -250e-6 * shape}
+    ota = model.ota_from_run(FREQS, record, "hq2", 0.68)
+    assert math.isfinite(ota.zero_p_hz)
+    band = (FREQS >= 1e5) & (FREQS <= 1e7)
+    fitted = ota.gain_p(s[band]) / 250e-6
+    assert np.max(np.abs(fitted / shape[band] - 1)) < 2e-3
+    delay, pole = model.fit_delay_pole(FREQS, record["gp"], "plain")
+    plain = np.exp(-s[band] * delay) / (1 + s[band] / (2 * math.pi * pole))
+    assert np.max(np.abs(plain / shape[band] - 1)) > 5 * np.max(np.abs(fitted / shape[band] - 1))
+
+
 def test_garbled_follower_table_fails():
     record = follower_record()
     record["a"][5] = np.nan

@@ -6,8 +6,8 @@
 the fourth-order Butterworth prototype from 0.1 to 4 times f-3dB, with f-3dB at
 2 MHz at the default code at the first case.
 
-Further cases (--case CORNER or CORNER:KEY=VALUE,...) add their shape to the
-residual, so that the capacitors hold over the corners and the crossed passives
+Further cases (--case CORNER or CORNER:KEY=VALUE,..., with @WEIGHT at the end
+to scale a case) add their shape to the residual, so that the capacitors hold over the corners and the crossed passives
 (slow:res=bcs,cap=bcs is ss MOS with best-case passives). Each case keeps its
 own f-3dB, since the code is chosen at each corner.
 
@@ -35,8 +35,8 @@ from biquad_fit import mim, mim_pattern, mim_side, mim_units  # noqa: E402
 
 NODES = [("biquad_lq", "Z1"), ("biquad_lq", "Z2"), ("biquad_hq", "Z1"), ("biquad_hq", "Z2")]
 # the passband is held to 0.5 dB, the shape at 2 and 4 times f-3dB to 1 dB
-RATIOS = [0.1, 0.3, 0.5, 0.7, 0.8, 0.9, 1.25, 1.5, 2.0, 3.0, 4.0]
-WEIGHTS = [2.0, 2.0, 2.0, 2.0, 2.0, 2.0, 1.0, 1.0, 2.0, 1.0, 2.0]
+RATIOS = [0.1, 0.3, 0.4, 0.5, 0.7, 0.8, 0.9, 1.25, 1.5, 2.0, 3.0, 4.0]
+WEIGHTS = [3.0, 3.0, 3.0, 3.0, 3.0, 3.0, 3.0, 1.0, 1.0, 2.0, 1.0, 2.0]
 TARGET_HZ = 2e6
 CORNER_WEIGHT = 400.0       # dB of residual per decade of f-3dB error, about 1 dB for 0.6 %
 
@@ -62,7 +62,12 @@ def write_sides(folder, sides):
 
 
 def parse_case(text):
-    """CORNER or CORNER:KEY=VALUE,... into (corner, {key: value})."""
+    """CORNER or CORNER:KEY=VALUE,... with an optional @WEIGHT into (corner, {key: value}, weight)."""
+    text, _, weight = text.partition("@")
+    try:
+        weight = float(weight) if weight else 1.0
+    except ValueError:
+        raise ValueError(f"case {text!r}: weight {weight!r} is not a number") from None
     corner, _, rest = text.partition(":")
     at = {}
     for item in filter(None, rest.split(",")):
@@ -70,7 +75,7 @@ def parse_case(text):
         if not equals or not key or not value:
             raise ValueError(f"case {text!r}: {item!r} is not KEY=VALUE")
         at[key] = float(value) if key in ("vdd", "temp") else value
-    return corner, at
+    return corner, at, weight
 
 
 class Channel:
@@ -97,7 +102,7 @@ class Channel:
         return [unit for (section, node), unit in zip(NODES, units) if not (section in self.tied and node == "Z2")]
 
     def case_response(self, index):
-        corner, at = self.cases[index]
+        corner, at, _ = self.cases[index]
         run = sim.Local(corner, self.folder / f"case{index}", cells=self.trial, at=at)
         figures = channel.responses(run, [self.code], name="fit")[self.code]
         table = measure.read_table(run.folder / f"fit_code{self.code}", 2)
@@ -114,9 +119,9 @@ class Channel:
     def residual(self, log_units):
         results, _ = self.response(np.exp(log_units))
         errors = []
-        for figures, table in results:
+        for (_, _, scale), (figures, table) in zip(self.cases, results):
             relative = table[:, 1] - figures["gain_db"]
-            errors += [weight * measure.shape_error_db(table[:, 0], relative, figures["f3db_hz"], ratio)
+            errors += [scale * weight * measure.shape_error_db(table[:, 0], relative, figures["f3db_hz"], ratio)
                        for ratio, weight in zip(RATIOS, WEIGHTS)]
         corner = CORNER_WEIGHT * math.log10(results[0][0]["f3db_hz"] / TARGET_HZ)
         return np.array(errors + [corner])
@@ -149,13 +154,13 @@ def main():
     capacitances = [unit * len(units) for unit, units in zip(fit.unit_capacitances(np.exp(result.x)), fit.units)]
 
     print(f"runs = {fit.count}")
-    for index, ((corner, at), (figures, _)) in enumerate(zip(cases, results)):
+    for index, ((corner, at, scale), (figures, _)) in enumerate(zip(cases, results)):
         name = corner + "".join(f" {key}={value}" for key, value in sorted(at.items()))
         print(f"case {name}: f3db_mhz = {figures['f3db_hz'] / 1e6:.4f}, peak_db = {figures['peak_db']:.4f}, "
               f"flat_db = {figures['flat_db']:.3f}")
         span = slice(index * len(RATIOS), (index + 1) * len(RATIOS))
         for ratio, weight, error_before, error_after in zip(RATIOS, WEIGHTS, before[span], after[span]):
-            print(f"  shape_{ratio:g}x_db = {error_after / weight:.3f}  (from {error_before / weight:.3f})")
+            print(f"  shape_{ratio:g}x_db = {error_after / weight / scale:.3f}  (from {error_before / weight / scale:.3f})")
     for (section, node), capacitance, side, units in zip(NODES, capacitances, sides, fit.units):
         print(f"{section}_{node.lower()}_pf = {capacitance * 1e12:.3f}")
         print(f"{section}_{node.lower()}_unit_um = {side:.2f}  ({len(units)} units)")

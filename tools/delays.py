@@ -4,8 +4,8 @@
 # =============================================================================
 """Delay and pole of the follower and OTA in each of the four places.
 
-Each block is fitted as exp(-s tau) / (1 + s / wp) from 100 kHz to 10 MHz, as
-the channel model does, and its excess delay is tau + 1/wp. An integrator is
+Each block is fitted as exp(-s tau) / (1 + s / wp) from 100 kHz to 10 MHz, and its
+excess delay is tau + 1/wp. A pole at the fit's 10 GHz bound is printed as none. An integrator is
 the follower that feeds its capacitor and the OTA that reads it, so its delay
 is the follower's plus that of the OTA output that closes the loop.
 """
@@ -18,8 +18,14 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from bbf import blocks, channel, model, sim  # noqa: E402
 
 
-def excess_ns(delay, pole_hz):
-    return (delay + 1 / (2 * math.pi * pole_hz)) * 1e9
+def excess_ns(delay, pole_hz, zero_hz=math.inf):
+    """Group delay at low frequency: tau + 1/wp - 1/wz."""
+    return (delay + 1 / (2 * math.pi * pole_hz) - 1 / (2 * math.pi * zero_hz)) * 1e9
+
+
+def excess(freqs, values, what):
+    delay, pole = model.fit_delay_pole(freqs, values, what)
+    return delay * 1e9, pole / 1e6, (delay + 1 / (2 * math.pi * pole)) * 1e9
 
 
 def delays(run, code):
@@ -27,20 +33,22 @@ def delays(run, code):
     otas = blocks.ota_ac(run, code)
     rows = []
     for place in model.PLACES:
-        follower = model.follower_from_run(blocks.FREQS, followers[place], place)
-        ota = model.ota_from_run(blocks.FREQS, otas[place], place, 0.6)
-        cf_ns = excess_ns(follower.delay, follower.pole_hz)
-        xp_ns = excess_ns(ota.delay_p, ota.pole_p_hz)
-        xn_ns = excess_ns(ota.delay_n, ota.pole_n_hz)
+        cf_tau, cf_pole, cf_ns = excess(blocks.FREQS, followers[place]["a"], f"follower {place}")
+        xp_tau, xp_pole, xp_ns = excess(blocks.FREQS, otas[place]["gp"], f"OTA {place} XP")
+        xn_tau, xn_pole, xn_ns = excess(blocks.FREQS, otas[place]["gn"], f"OTA {place} XN")
         rows.append({
             "place": place,
-            "cf_tau_ns": follower.delay * 1e9, "cf_pole_mhz": follower.pole_hz / 1e6, "cf_ns": cf_ns,
-            "xp_tau_ns": ota.delay_p * 1e9, "xp_pole_mhz": ota.pole_p_hz / 1e6, "xp_ns": xp_ns,
-            "xn_tau_ns": ota.delay_n * 1e9, "xn_pole_mhz": ota.pole_n_hz / 1e6, "xn_ns": xn_ns,
+            "cf_tau_ns": cf_tau, "cf_pole_mhz": cf_pole, "cf_ns": cf_ns,
+            "xp_tau_ns": xp_tau, "xp_pole_mhz": xp_pole, "xp_ns": xp_ns,
+            "xn_tau_ns": xn_tau, "xn_pole_mhz": xn_pole, "xn_ns": xn_ns,
             "integrator_ns": cf_ns + 0.5 * (xp_ns + xn_ns),
-            "gm_us": ota.gp * 1e6,
+            "gm_us": otas[place]["gp"][0].real * 1e6,
         })
     return rows
+
+
+def mhz(value):
+    return "none" if value >= 9.99e3 else f"{value:.1f}"
 
 
 def main():
@@ -58,9 +66,9 @@ def main():
           "| XN tau (ns) | XN pole (MHz) | XN (ns) | integrator (ns) | gm (uS) |")
     print("| --- " * 12 + "|")
     for row in delays(run, args.code):
-        print(f"| {row['place']} | {row['cf_tau_ns']:.2f} | {row['cf_pole_mhz']:.1f} | {row['cf_ns']:.2f} "
-              f"| {row['xp_tau_ns']:.2f} | {row['xp_pole_mhz']:.1f} | {row['xp_ns']:.2f} "
-              f"| {row['xn_tau_ns']:.2f} | {row['xn_pole_mhz']:.1f} | {row['xn_ns']:.2f} "
+        print(f"| {row['place']} | {row['cf_tau_ns']:.2f} | {mhz(row['cf_pole_mhz'])} | {row['cf_ns']:.2f} "
+              f"| {row['xp_tau_ns']:.2f} | {mhz(row['xp_pole_mhz'])} | {row['xp_ns']:.2f} "
+              f"| {row['xn_tau_ns']:.2f} | {mhz(row['xn_pole_mhz'])} | {row['xn_ns']:.2f} "
               f"| {row['integrator_ns']:.2f} | {row['gm_us']:.1f} |")
 
 
