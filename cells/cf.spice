@@ -18,13 +18,13 @@ XRSRCF    VDD      src_f   VSS  rppd w=6u l=77u                      ; six unit 
 XMSRCF    mid_f    pgate   src_f VDD   sg13_hv_pmos w=72u l=2.25u ng=6 ; six units, 162 um2 for i_z match
 XMCASF    F        IBC     mid_f mid_f sg13_hv_pmos w=36u l=1u ng=6    ; six unit cascodes
 
-XRSRCZ    VDD      src_z   VSS  rppd w=7u l=77u                      ; seven unit resistors side by side
-XMSRCZ    mid_z    pgate   src_z VDD   sg13_hv_pmos w=84u l=2.25u ng=7 ; seven units, Ib plus the shift current
-XMCASZ    Z        IBC     mid_z mid_z sg13_hv_pmos w=42u l=1u ng=7    ; output resistance for gain accuracy
+XRSRCZ    VDD      src_z   VSS  rppd w=6u l=77u                      ; six unit resistors side by side
+XMSRCZ    mid_z    pgate   src_z VDD   sg13_hv_pmos w=72u l=2.25u ng=6 ; six units, Ib alone since the shift current has its own diode
+XMCASZ    Z        IBC     mid_z mid_z sg13_hv_pmos w=36u l=1u ng=6    ; output resistance for gain accuracy
 
-XRSRCZC   VDD      src_zc  VSS  rppd w=7u l=77u                      ; matches XRSRCZ
-XMSRCZC   mid_zc   pgate   src_zc VDD  sg13_hv_pmos w=84u l=2.25u ng=7 ; matches XMSRCZ
-XMCASZC   ZC       IBC     mid_zc mid_zc sg13_hv_pmos w=42u l=1u ng=7  ; cuts off when ZC is tied to VDD
+XRSRCZC   VDD      src_zc  VSS  rppd w=6u l=77u                      ; matches XRSRCZ
+XMSRCZC   mid_zc   pgate   src_zc VDD  sg13_hv_pmos w=72u l=2.25u ng=6 ; matches XMSRCZ
+XMCASZC   ZC       IBC     mid_zc mid_zc sg13_hv_pmos w=36u l=1u ng=6  ; cuts off when ZC is tied to VDD
 
 * ------------------------------------------------------------
 * Error amplifier
@@ -47,35 +47,38 @@ XMCG      drain_cg LB      F     F     sg13_hv_pmos w=160u l=0.5u ng=8 ; weak in
 * ------------------------------------------------------------
 * NMOS mirror, cascode gates shifted above the input
 * ------------------------------------------------------------
-XMCASND   drain_cg ncasc   mid_md VSS  sg13_hv_nmos w=80u l=0.5u ng=8  ; 40 um2, small gate load on the shifted node
-XMMIRD    mid_md   drain_cg src_md VSS sg13_hv_nmos w=64u l=1.5u ng=4  ; 96 um2, short enough for the mirror pole
-XRMIRD    src_md   VSS     VSS  rppd w=8u l=62u                        ; 2 kohm, 0.1 V at Ib 45 uA plus shift, 8 um wide for match
+XMCASND   drain_cg ncasc   mid_md VSS  sg13_hv_nmos w=40u l=0.5u ng=4  ; 20 um2, light drain on the mirror input
+XMMIRD    mid_md   drain_cg src_md VSS sg13_hv_nmos w=40u l=1u ng=4    ; 40 um2 for a light input node, degeneration holds the match
+XRMIRD    src_md   VSS     VSS  rppd w=8u l=217u                       ; 7 kohm, 0.32 V at Ib 45 uA, so the pole follows R and tracks the lead
 
-XMCASNZ   Z        ncasc   mid_mz VSS  sg13_hv_nmos w=80u l=0.5u ng=8   ; matches XMCASND
-XMMIRZ    mid_mz   drain_cg src_mz VSS sg13_hv_nmos w=64u l=1.5u ng=4  ; matches XMMIRD
-XRMIRZ    src_mz   VSS     VSS  rppd w=8u l=62.08u                  ; 0.13 % above XRMIRD, nominal output +0.1 uA
+XMCASNZ   Z        ncasc   mid_mz VSS  sg13_hv_nmos w=40u l=0.5u ng=4   ; matches XMCASND
+XMMIRZ    mid_mz   drain_cg src_mz VSS sg13_hv_nmos w=40u l=1u ng=4    ; matches XMMIRD
+XRMIRZ    src_mz   VSS     VSS  rppd w=8u l=217.28u                 ; 0.13 % above XRMIRD, nominal output +0.1 uA
 
-XMCASNZC  ZC       ncasc   mid_mzc VSS sg13_hv_nmos w=80u l=0.5u ng=8   ; matches XMCASND
-XMMIRZC   mid_mzc  drain_cg src_mzc VSS sg13_hv_nmos w=64u l=1.5u ng=4 ; matches XMMIRD
-XRMIRZC   src_mzc  VSS     VSS  rppd w=8u l=62u                     ; matches XRMIRD
+XMCASNZC  ZC       ncasc   mid_mzc VSS sg13_hv_nmos w=40u l=0.5u ng=4   ; matches XMCASND
+XMMIRZC   mid_mzc  drain_cg src_mzc VSS sg13_hv_nmos w=40u l=1u ng=4   ; matches XMMIRD
+XRMIRZC   src_mzc  VSS     VSS  rppd w=8u l=217u                    ; matches XRMIRD
 
 * XRMIRZ sets the nominal output about 0.1 uA high, because mismatch moves the
 * mean of the output about 0.1 uA low (200 block samples at tt, seeds 101 to 300).
 
 * cascode gate shift
-* The cascode gates ride one I_IBC*R above the mirror input, so both the input
-* cascode and the bottom devices keep their drain room over the whole signal swing.
-* The shift current joins the mirror input, so the Z and ZC sources carry one unit more.
+* The cascode gates sit one I_IBC*R above a replica of the mirror input, which
+* runs the shift current at the mirror's current density. Hanging the gates on
+* the input itself loaded it with their wire and gates below 7 MHz, which cost
+* about 0.6 ns of follower delay, so the replica keeps them off the signal node.
 XRSHIFTN  VDD      src_s   VSS  rppd w=1u l=77u                      ; unit resistor
 XMSHIFTN  mid_s    pgate   src_s VDD   sg13_hv_pmos w=12u l=2.25u ng=1 ; one unit, I_IBC
 XMSHIFTNC ncasc    IBC     mid_s mid_s sg13_hv_pmos w=6u l=1u ng=1     ; unit cascode
-XRCASC    ncasc    drain_cg VSS rppd w=0.5u l=117u                     ; 0.46 V at 7.5 uA, between both headroom limits
+XRCASC    ncasc    rep_d   VSS  rppd w=0.5u l=117u                     ; 0.46 V at 7.5 uA, between both headroom limits
+XMREP     rep_d    rep_d   rep_s VSS  sg13_hv_nmos w=6.67u l=1u ng=1   ; one sixth of XMMIRD at one sixth of its current
+XRREP     rep_s    VSS     VSS  rppd w=1u l=162.75u                    ; six times XRMIRD, equal drop
 
 * output lead
 * The caps bypass only the output degeneration, so their zero cancels the
 * mirror input pole. They leave the DC ratio and its matching untouched.
-XCLEADZ   src_mz   VSS     cap_cmim w=30u l=30u                      ; 1.35 pF, zero near the input pole
-XCLEADZC  src_mzc  VSS     cap_cmim w=30u l=30u                      ; matches XCLEADZ
+XCLEADZ   src_mz   VSS     cap_cmim w=20.5u l=20.5u                  ; 0.63 pF, zero on the input pole at 45 uA, 0.8 dB peak at cold
+XCLEADZC  src_mzc  VSS     cap_cmim w=20.5u l=20.5u                  ; matches XCLEADZ
 
 * ------------------------------------------------------------
 * Estimated wiring
