@@ -47,38 +47,47 @@ XMCG      drain_cg LB      F     F     sg13_hv_pmos w=160u l=0.5u ng=8 ; weak in
 * ------------------------------------------------------------
 * NMOS mirror, cascode gates shifted above the input
 * ------------------------------------------------------------
-XMCASND   drain_cg ncasc   mid_md VSS  sg13_hv_nmos w=40u l=0.5u ng=4  ; 20 um2, light drain on the mirror input
-XMMIRD    mid_md   drain_cg src_md VSS sg13_hv_nmos w=40u l=1u ng=4    ; 40 um2 for a light input node, degeneration holds the match
-XRMIRD    src_md   VSS     VSS  rppd w=8u l=217u                       ; 7 kohm, 0.32 V at Ib 45 uA, so the pole follows R and tracks the lead
+XMCASND   drain_cg ncasc   mid_md VSS  sg13_hv_nmos w=60u l=0.5u ng=4  ; 30 um2, gate on the buffered node, low Vdsat for the bottom device
+XMMIRD    mid_md   drain_cg src_md VSS sg13_hv_nmos w=100u l=1u ng=4   ; 100 um2 for match, low Vgs leaves drain room for XMCG
+XRMIRD    src_md   VSS     VSS  rppd w=8u l=117.8u                     ; 3.8 kohm, 0.25 V at 65 uA, the most XMCG can give up
 
-XMCASNZ   Z        ncasc   mid_mz VSS  sg13_hv_nmos w=40u l=0.5u ng=4   ; matches XMCASND
-XMMIRZ    mid_mz   drain_cg src_mz VSS sg13_hv_nmos w=40u l=1u ng=4    ; matches XMMIRD
-XRMIRZ    src_mz   VSS     VSS  rppd w=8u l=217.28u                 ; 0.13 % above XRMIRD, nominal output +0.1 uA
+XMCASNZ   Z        ncasc   mid_mz VSS  sg13_hv_nmos w=60u l=0.5u ng=4  ; matches XMCASND
+XMMIRZ    mid_mz   drain_cg src_mz VSS sg13_hv_nmos w=100u l=1u ng=4   ; matches XMMIRD
+XRMIRZ    src_mz   VSS     VSS  rppd w=8u l=117.95u                    ; 0.13 % above XRMIRD, nominal output +0.1 uA
 
-XMCASNZC  ZC       ncasc   mid_mzc VSS sg13_hv_nmos w=40u l=0.5u ng=4   ; matches XMCASND
-XMMIRZC   mid_mzc  drain_cg src_mzc VSS sg13_hv_nmos w=40u l=1u ng=4   ; matches XMMIRD
-XRMIRZC   src_mzc  VSS     VSS  rppd w=8u l=217u                    ; matches XRMIRD
+XMCASNZC  ZC       ncasc   mid_mzc VSS sg13_hv_nmos w=60u l=0.5u ng=4  ; matches XMCASND
+XMMIRZC   mid_mzc  drain_cg src_mzc VSS sg13_hv_nmos w=100u l=1u ng=4  ; matches XMMIRD
+XRMIRZC   src_mzc  VSS     VSS  rppd w=8u l=117.8u                     ; matches XRMIRD
 
 * XRMIRZ sets the nominal output about 0.1 uA high, because mismatch moves the
 * mean of the output about 0.1 uA low (200 block samples at tt, seeds 101 to 300).
 
 * cascode gate shift
-* The cascode gates sit one I_IBC*R above a replica of the mirror input, which
-* runs the shift current at the mirror's current density. Hanging the gates on
-* the input itself loaded it with their wire and gates below 7 MHz, which cost
-* about 0.6 ns of follower delay, so the replica keeps them off the signal node.
+* The cascode gates follow the mirror input through a PMOS source follower, so
+* both mirror devices keep their drain room over the full signal swing. A fixed
+* gate lost up to 0.2 V there, and gates hung on the input through a resistor
+* loaded it with their wire below 7 MHz, which cost about 0.6 ns of delay.
+* XRCASC drops part of the follower's Vsg, so the gates sit about 0.45 V above
+* the input at both bias currents.
 XRSHIFTN  VDD      src_s   VSS  rppd w=1u l=77u                      ; unit resistor
 XMSHIFTN  mid_s    pgate   src_s VDD   sg13_hv_pmos w=12u l=2.25u ng=1 ; one unit, I_IBC
-XMSHIFTNC ncasc    IBC     mid_s mid_s sg13_hv_pmos w=6u l=1u ng=1     ; unit cascode
-XRCASC    ncasc    rep_d   VSS  rppd w=0.5u l=117u                     ; 0.46 V at 7.5 uA, between both headroom limits
-XMREP     rep_d    rep_d   rep_s VSS  sg13_hv_nmos w=6.67u l=1u ng=1   ; one sixth of XMMIRD at one sixth of its current
-XRREP     rep_s    VSS     VSS  rppd w=1u l=162.75u                    ; six times XRMIRD, equal drop
+XMSHIFTNC rep_d    IBC     mid_s mid_s sg13_hv_pmos w=6u l=1u ng=1     ; unit cascode
+XMREP     rep_d    rep_d   rep_s VSS  sg13_hv_nmos w=6u l=1u ng=1      ; sink reference
+XRREP     rep_s    VSS     VSS  rppd w=1u l=80u                      ; 0.15 V at 7.5 uA
+
+XRSHIFTB  VDD      src_b   VSS  rppd w=1u l=77u                      ; unit resistor
+XMSHIFTB  mid_b    pgate   src_b VDD   sg13_hv_pmos w=12u l=2.25u ng=1 ; one unit, follower bias
+XMSHIFTBC sbuf     IBC     mid_b mid_b sg13_hv_pmos w=6u l=1u ng=1     ; unit cascode
+XMBUFP    sbuf     drain_cg VSS sbuf   sg13_hv_pmos w=40u l=0.5u ng=1  ; wide for a low Vsg, 20 um2 bootstrapped on drain_cg
+XRCASC    sbuf     ncasc   VSS  rppd w=0.5u l=95u                    ; 0.19 V at 3.75 uA
+XMSINK    ncasc    rep_d   src_k VSS  sg13_hv_nmos w=3u l=1u ng=1      ; half of XMREP, I_IBC/2 through XRCASC
+XRSINK    src_k    VSS     VSS  rppd w=1u l=160u                     ; twice XRREP
 
 * output lead
 * The caps bypass only the output degeneration, so their zero cancels the
 * mirror input pole. They leave the DC ratio and its matching untouched.
-XCLEADZ   src_mz   VSS     cap_cmim w=20.5u l=20.5u                  ; 0.63 pF, zero on the input pole at 45 uA, 0.8 dB peak at cold
-XCLEADZC  src_mzc  VSS     cap_cmim w=20.5u l=20.5u                  ; matches XCLEADZ
+XCLEADZ   src_mz   VSS     cap_cmim w=27.2u l=27.2u                  ; 1.1 pF, zero on the input pole at 45 uA, 0.9 dB peak at cold
+XCLEADZC  src_mzc  VSS     cap_cmim w=27.2u l=27.2u                  ; matches XCLEADZ
 
 * ------------------------------------------------------------
 * Estimated wiring
