@@ -117,4 +117,10 @@ XCWSMZC   src_mzc  VSS  cparasitic c=175f            ; wire
 XCWSS     src_s    VSS  cparasitic c=95f             ; wire
 XCWMS     mid_s    VSS  cparasitic c=70f             ; wire
 XCWNC     ncasc    VSS  cparasitic c=140f            ; wire
+XCWRD     rep_d    VSS  cparasitic c=100f            ; wire, estimated by net kind until drawn
+XCWRS     rep_s    VSS  cparasitic c=70f             ; wire, estimated by net kind until drawn
+XCWSB     src_b    VSS  cparasitic c=95f             ; wire, estimated by net kind until drawn
+XCWMB     mid_b    VSS  cparasitic c=70f             ; wire, estimated by net kind until drawn
+XCWBUF    sbuf     VSS  cparasitic c=120f            ; wire, estimated by net kind until drawn
+XCWSK     src_k    VSS  cparasitic c=70f             ; wire, estimated by net kind until drawn
 .ends cf
