@@ -7,9 +7,9 @@
 * ------------------------------------------------------------
 * Tail bias
 * ------------------------------------------------------------
-XMT    IT   IT   VSS  VSS sg13_hv_nmos w=32u l=4u ng=4     ; 4 units at I_IT, 128 um2 for gm match, IT at 0.8 to 1.0 V
-XMTA   TA   IT   VSS  VSS sg13_hv_nmos w=32u l=4u ng=4     ; equal to XMT, half tail = I_IT
-XMTB   TB   IT   VSS  VSS sg13_hv_nmos w=32u l=4u ng=4     ; equal to XMT
+XMT    IT   IT   VSS  VSS sg13_hv_nmos w=36u l=4.5u ng=4   ; 4 units at I_IT, 162 um2 for gm match, IT at 0.8 to 1.0 V
+XMTA   TA   IT   VSS  VSS sg13_hv_nmos w=36u l=4.5u ng=4   ; equal to XMT, half tail = I_IT
+XMTB   TB   IT   VSS  VSS sg13_hv_nmos w=36u l=4.5u ng=4   ; equal to XMT
 
 * ------------------------------------------------------------
 * Input pair
@@ -17,6 +17,8 @@ XMTB   TB   IT   VSS  VSS sg13_hv_nmos w=32u l=4u ng=4     ; equal to XMT
 * XM3 and XM4 work in triode between the split tails and degenerate the pair.
 * Their conductance follows the pair's overdrive, so gm keeps its square-root
 * law over the bias code and corners, and HD3 stays low.
+* XM1 and XM3 share one length because the HD3 cancellation and the gm law
+* rest on equal device laws. A long triode matches better but raises HD3.
 XM1    D1   IN   TA   VSS sg13_hv_nmos w=64u l=1u ng=4     ; gm/Id ~ 12 before degeneration
 XM2    D2   VREF TB   VSS sg13_hv_nmos w=64u l=1u ng=4     ; equal to XM1
 XM3    TA   IN   TB   VSS sg13_hv_nmos w=22u l=1u ng=1     ; W ratio ~ 3 to XM1, net gm 251 uS
@@ -81,11 +83,11 @@ XNBOC  XP   CN   EBO  VSS sg13_hv_nmos w=32u l=0.5u ng=4   ; equal to XNAC
 * current density, so the mirror Vds tracks the degeneration drop over code and
 * corner. XNBN is fed from a plain PMOS diode, because a degenerated copy of
 * XPBP runs out of Vds at 3.0 V and the top code.
-XMB    CP   IT   VSS  VSS sg13_hv_nmos w=6.45u l=4u ng=1   ; I_IT / 5, 1 % wide to hold CP at the long tail
+XMB    CP   IT   VSS  VSS sg13_hv_nmos w=7.26u l=4.5u ng=1 ; I_IT / 5, 1 % wide to hold CP at the long tail
 XRBP   VDD  SBP  VSS rppd w=1u l=332u                      ; 0.54 V at I_IT / 5
 XPBP   CP   CP   SBP  VDD sg13_hv_pmos w=8u l=0.5u ng=1    ; PMOS cascode density
 
-XMB2   PG   IT   VSS  VSS sg13_hv_nmos w=3.36u l=4u ng=1   ; I_IT / 10, 5 % wide to hold CN at the long tail
+XMB2   PG   IT   VSS  VSS sg13_hv_nmos w=3.78u l=4.5u ng=1 ; I_IT / 10, 5 % wide to hold CN at the long tail
 XPD    PG   PG   VDD  VDD sg13_hv_pmos w=4u l=1u ng=1      ; plain diode for the NMOS-side feed
 XPN    CN   PG   VDD  VDD sg13_hv_pmos w=8u l=1u ng=2      ; 2 x XPD, I_IT / 5 into XNBN
 
