@@ -17,7 +17,7 @@ XMNR0 VBN    VBN    VSS  VSS sg13_hv_nmos w=56u l=20u ng=28    ; 10 uA, 28 units
 * -----------------------------------------------------------------------------
 * DAC, fixed part
 * -----------------------------------------------------------------------------
-.param fixed = 26                                              ; units always on, reach of 1.76 over the code at a step below 3 %
+.param fixed = 27                                              ; units always on, reach of 1.73 over the code at a step below 3 %
 XMNF  NF     VBN    VSS  VSS sg13_hv_nmos w={2u*fixed} l=20u ng={fixed}   ; fixed units, code step below 3 %
 XMCF  VCP    IBIAS  NF   VSS sg13_hv_nmos w={fixed*1u} l=1u ng={fixed}  ; cascode, fixed units
 
@@ -48,24 +48,24 @@ XMS4  VCP    CODE4  ND4  VSS sg13_hv_nmos w=16u l=0.5u ng=16   ; switch, 16 unit
 * -----------------------------------------------------------------------------
 * PMOS diode leg
 * -----------------------------------------------------------------------------
-* The DAC sum feeds a 3-unit PMOS diode and every IT output is 7 units, which
-* sets I_IT = 7/3 x (fixed + code) x 0.357 uA, 31.7 uA at code 12. The resistor
+* The DAC sum feeds a 7-unit PMOS diode and every IT output is 16 units, which
+* sets I_IT = 16/7 x (fixed + code) x 0.357 uA, 31.8 uA at code 12. The resistor
 * drop biases the cascode gates and tracks the code.
 XRP   VBP    VCP    VSS  rppd w=0.5u l=40u                     ; 21 kohm, 0.20 to 0.43 V over the codes, leaves XMPC0 its drain room
-XMPC0 VBP    VCP    NP0  NP0 sg13_hv_pmos w=24u l=1u  ng=3     ; cascode, own well against body effect
-XMPR0 NP0    VBP    VDD  VDD sg13_hv_pmos w=48u l=4u  ng=3     ; 3 units of 9.3 to 20.3 uA, unit W/L 16/4 for match
+XMPC0 VBP    VCP    NP0  NP0 sg13_hv_pmos w=56u l=1u  ng=7     ; cascode, own well against body effect
+XMPR0 NP0    VBP    VDD  VDD sg13_hv_pmos w=112u l=4u ng=7     ; 7 units of 9.6 to 20.7 uA, unit W/L 16/4 for match
 
 * -----------------------------------------------------------------------------
 * IT outputs
 * -----------------------------------------------------------------------------
-XMP1  NP1    VBP    VDD  VDD sg13_hv_pmos w=112u l=4u ng=7     ; IT1, 7 units, 448 um2 for the IT ratio
-XMQ1  IT1    VCP    NP1  NP1 sg13_hv_pmos w=56u l=1u  ng=7     ; cascode, 7 units
-XMP2  NP2    VBP    VDD  VDD sg13_hv_pmos w=112u l=4u ng=7     ; IT2, 7 units
-XMQ2  IT2    VCP    NP2  NP2 sg13_hv_pmos w=56u l=1u  ng=7     ; cascode, 7 units
-XMP3  NP3    VBP    VDD  VDD sg13_hv_pmos w=112u l=4u ng=7     ; IT3, 7 units
-XMQ3  IT3    VCP    NP3  NP3 sg13_hv_pmos w=56u l=1u  ng=7     ; cascode, 7 units
-XMP4  NP4    VBP    VDD  VDD sg13_hv_pmos w=112u l=4u ng=7     ; IT4, 7 units
-XMQ4  IT4    VCP    NP4  NP4 sg13_hv_pmos w=56u l=1u  ng=7     ; cascode, 7 units
+XMP1  NP1    VBP    VDD  VDD sg13_hv_pmos w=256u l=4u ng=16    ; IT1, 16 units, 1024 um2 for the IT ratio
+XMQ1  IT1    VCP    NP1  NP1 sg13_hv_pmos w=128u l=1u ng=16    ; cascode, 16 units
+XMP2  NP2    VBP    VDD  VDD sg13_hv_pmos w=256u l=4u ng=16    ; IT2, 16 units
+XMQ2  IT2    VCP    NP2  NP2 sg13_hv_pmos w=128u l=1u ng=16    ; cascode, 16 units
+XMP3  NP3    VBP    VDD  VDD sg13_hv_pmos w=256u l=4u ng=16    ; IT3, 16 units
+XMQ3  IT3    VCP    NP3  NP3 sg13_hv_pmos w=128u l=1u ng=16    ; cascode, 16 units
+XMP4  NP4    VBP    VDD  VDD sg13_hv_pmos w=256u l=4u ng=16    ; IT4, 16 units
+XMQ4  IT4    VCP    NP4  NP4 sg13_hv_pmos w=128u l=1u ng=16    ; cascode, 16 units
 
 * -----------------------------------------------------------------------------
 * IC sinks

@@ -6,8 +6,8 @@
 the fourth-order Butterworth prototype from 0.1 to 4 times f-3dB, with f-3dB at
 2 MHz at the default code at the first case.
 
-Further cases (--case CORNER or CORNER:KEY=VALUE,..., with @WEIGHT at the end
-to scale a case) add their shape to the residual, so that the capacitors hold over the corners and the crossed passives
+Further cases (--case CORNER or CORNER:KEY=VALUE,..., with /CODE for the code
+chosen there and @WEIGHT to scale the case) add their shape to the residual, so that the capacitors hold over the corners and the crossed passives
 (slow:res=bcs,cap=bcs is ss MOS with best-case passives). Each case keeps its
 own f-3dB, since the code is chosen at each corner.
 
@@ -61,13 +61,15 @@ def write_sides(folder, sides):
         path.write_text(text)
 
 
-def parse_case(text):
-    """CORNER or CORNER:KEY=VALUE,... with an optional @WEIGHT into (corner, {key: value}, weight)."""
+def parse_case(text, code):
+    """CORNER[:KEY=VALUE,...][/CODE][@WEIGHT] into (corner, {key: value}, weight, code)."""
     text, _, weight = text.partition("@")
+    text, _, chosen = text.partition("/")
     try:
         weight = float(weight) if weight else 1.0
+        code = channel.check_code(int(chosen)) if chosen else code
     except ValueError:
-        raise ValueError(f"case {text!r}: weight {weight!r} is not a number") from None
+        raise ValueError(f"case {text!r}: code {chosen!r} or weight {weight!r} is not a number in range") from None
     corner, _, rest = text.partition(":")
     at = {}
     for item in filter(None, rest.split(",")):
@@ -75,12 +77,12 @@ def parse_case(text):
         if not equals or not key or not value:
             raise ValueError(f"case {text!r}: {item!r} is not KEY=VALUE")
         at[key] = float(value) if key in ("vdd", "temp") else value
-    return corner, at, weight
+    return corner, at, weight, code
 
 
 class Channel:
-    def __init__(self, cases, code, cells, folder, tied=(), section_netlist=None, jobs=1):
-        self.cases, self.code, self.folder, self.jobs = cases, code, folder, jobs
+    def __init__(self, cases, cells, folder, tied=(), section_netlist=None, jobs=1):
+        self.cases, self.folder, self.jobs = cases, folder, jobs
         self.trial = folder / "cells"
         copy_cells(cells, self.trial, section_netlist)
         self.units = [mim_units(self.trial, section, node) for section, node in NODES]
@@ -102,10 +104,10 @@ class Channel:
         return [unit for (section, node), unit in zip(NODES, units) if not (section in self.tied and node == "Z2")]
 
     def case_response(self, index):
-        corner, at, _ = self.cases[index]
+        corner, at, _, code = self.cases[index]
         run = sim.Local(corner, self.folder / f"case{index}", cells=self.trial, at=at)
-        figures = channel.responses(run, [self.code], name="fit")[self.code]
-        table = measure.read_table(run.folder / f"fit_code{self.code}", 2)
+        figures = channel.responses(run, [code], name="fit")[code]
+        table = measure.read_table(run.folder / f"fit_code{code}", 2)
         return figures, table
 
     def response(self, parameters):
@@ -119,7 +121,7 @@ class Channel:
     def residual(self, log_units):
         results, _ = self.response(np.exp(log_units))
         errors = []
-        for (_, _, scale), (figures, table) in zip(self.cases, results):
+        for (_, _, scale, _), (figures, table) in zip(self.cases, results):
             relative = table[:, 1] - figures["gain_db"]
             errors += [scale * weight * measure.shape_error_db(table[:, 0], relative, figures["f3db_hz"], ratio)
                        for ratio, weight in zip(RATIOS, WEIGHTS)]
@@ -143,9 +145,9 @@ def main():
                         help="most solver steps; each also takes one channel run per free unit size")
     args = parser.parse_args()
 
-    cases = [parse_case(text) for text in (args.case or ["tt"])]
+    cases = [parse_case(text, args.code) for text in (args.case or ["tt"])]
     folder = pathlib.Path(args.out) if args.out else sim.ROOT / "build" / "channel_fit" / cases[0][0]
-    fit = Channel(cases, args.code, pathlib.Path(args.cells), folder, args.tie, args.section_netlist, args.jobs)
+    fit = Channel(cases, pathlib.Path(args.cells), folder, args.tie, args.section_netlist, args.jobs)
     start = np.log(fit.start())
     before = fit.residual(start)
     result = least_squares(fit.residual, start, diff_step=0.01, max_nfev=args.evaluations)
@@ -154,8 +156,8 @@ def main():
     capacitances = [unit * len(units) for unit, units in zip(fit.unit_capacitances(np.exp(result.x)), fit.units)]
 
     print(f"runs = {fit.count}")
-    for index, ((corner, at, scale), (figures, _)) in enumerate(zip(cases, results)):
-        name = corner + "".join(f" {key}={value}" for key, value in sorted(at.items()))
+    for index, ((corner, at, scale, code), (figures, _)) in enumerate(zip(cases, results)):
+        name = corner + "".join(f" {key}={value}" for key, value in sorted(at.items())) + f" code {code}"
         print(f"case {name}: f3db_mhz = {figures['f3db_hz'] / 1e6:.4f}, peak_db = {figures['peak_db']:.4f}, "
               f"flat_db = {figures['flat_db']:.3f}")
         span = slice(index * len(RATIOS), (index + 1) * len(RATIOS))

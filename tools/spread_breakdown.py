@@ -42,7 +42,7 @@ REFERENCE_HZ = 100e3
 # (name, cell, members); None takes every device of the cell left over
 GROUPS = [
     ("bota tail copies",       "bota",      ["XMT", "XMTA", "XMTB"]),
-    ("bota pair, degeneration", "bota",     ["XM1", "XM2", "XM3", "XM4"]),
+    ("bota pair and degeneration", "bota",     ["XM1", "XM2", "XM3", "XM4"]),
     ("bota pmos copies",       "bota",      ["XP1", "XP1C", "XP1A", "XP1AC", "XP1B", "XP1BC",
                                              "XP2", "XP2C", "XP2A", "XP2AC", "XP2B", "XP2BC"]),
     ("bota pmos resistors",    "bota",      ["XR1", "XR1A", "XR1B", "XR2", "XR2A", "XR2B"]),

@@ -49,8 +49,8 @@ XLC4  lc4    lc4   vdd   vdd sg13_hv_pmos w=10u l=1u ng=1
 
 .control
 dc vcode 0 31 1
-let unit   = 10u / 28 * 7 / 3
-let ideal  = unit * (26 + v(code))
+let unit   = 10u / 28 * 16 / 7
+let ideal  = unit * (27 + v(code))
 let iit    = i(vit1)
 let err    = 100 * (iit / ideal - 1)
 let imax   = max(max(i(vit1), i(vit2)), max(i(vit3), i(vit4)))
