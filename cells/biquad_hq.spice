@@ -49,10 +49,11 @@ XC2U9  Z2  VSS cap_cmim w=30.52u l=30.52u
 XC2U10 Z2  VSS cap_cmim w=30.52u l=30.52u
 XC2U11 Z2  VSS cap_cmim w=30.52u l=30.52u
 
-* estimated wiring
-XCW1   Z1   VSS  cparasitic c=60f                     ; wire
-XCW2   Z2   VSS  cparasitic c=60f                     ; wire
-XCWF1  IN   VSS  cparasitic c=40f                     ; wire
-XCWF2  F2   VSS  cparasitic c=40f                     ; wire
+* estimated wiring, as extracted from the drawn section
+XCW1   Z1   VSS  cparasitic c=805f                    ; wire
+XCW2   Z2   VSS  cparasitic c=610f                    ; wire
+XCWF1  IN   VSS  cparasitic c=690f                    ; wire
+XCWF2  F2   VSS  cparasitic c=475f                    ; wire
+XCWVR  VRL  VSS  cparasitic c=885f                    ; wire
 
 .ends biquad_hq

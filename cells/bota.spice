@@ -127,36 +127,36 @@ XCLT10 TB   TA   cap_cmim w=14.3u l=14.3u            ; equal to XCLT1
 * Estimated wiring
 * ------------------------------------------------------------
 * each net as extracted from the drawn Q = 1.31 section, rounded to 5 fF
-XCWTA  TA   VSS  cparasitic c=100f            ; wire
-XCWTB  TB   VSS  cparasitic c=100f            ; wire
-XCWD1  D1   VSS  cparasitic c=160f            ; wire
-XCWD2  D2   VSS  cparasitic c=165f            ; wire
-XCWS1  S1   VSS  cparasitic c=65f             ; wire
-XCWC1  C1   VSS  cparasitic c=60f             ; wire
-XCWS1A S1A  VSS  cparasitic c=75f             ; wire
-XCWC1A C1A  VSS  cparasitic c=75f             ; wire
-XCWS1B S1B  VSS  cparasitic c=70f             ; wire
-XCWC1B C1B  VSS  cparasitic c=75f             ; wire
-XCWS2  S2   VSS  cparasitic c=75f             ; wire
-XCWC2  C2   VSS  cparasitic c=80f             ; wire
-XCWS2A S2A  VSS  cparasitic c=75f             ; wire
-XCWC2A C2A  VSS  cparasitic c=75f             ; wire
-XCWS2B S2B  VSS  cparasitic c=60f             ; wire
-XCWC2B C2B  VSS  cparasitic c=70f             ; wire
-XCWGA  GA   VSS  cparasitic c=145f            ; wire
-XCWGB  GB   VSS  cparasitic c=145f            ; wire
-XCWSA  SA   VSS  cparasitic c=70f             ; wire
-XCWEA  EA   VSS  cparasitic c=65f             ; wire
-XCWSAO SAO  VSS  cparasitic c=80f             ; wire
-XCWEAO EAO  VSS  cparasitic c=75f             ; wire
-XCWSB  SB   VSS  cparasitic c=80f             ; wire
-XCWEB  EB   VSS  cparasitic c=75f             ; wire
-XCWSBO SBO  VSS  cparasitic c=65f             ; wire
-XCWEBO EBO  VSS  cparasitic c=75f             ; wire
-XCWCP  CP   VSS  cparasitic c=125f            ; wire
-XCWSBP SBP  VSS  cparasitic c=35f             ; wire
-XCWPG  PG   VSS  cparasitic c=60f             ; wire
-XCWCN  CN   VSS  cparasitic c=75f             ; wire
-XCWSBN SBN  VSS  cparasitic c=60f             ; wire
+XCWTA  TA   VSS  cparasitic c=220f            ; wire
+XCWTB  TB   VSS  cparasitic c=225f            ; wire
+XCWD1  D1   VSS  cparasitic c=205f            ; wire
+XCWD2  D2   VSS  cparasitic c=215f            ; wire
+XCWS1  S1   VSS  cparasitic c=95f             ; wire
+XCWC1  C1   VSS  cparasitic c=80f             ; wire
+XCWS1A S1A  VSS  cparasitic c=155f            ; wire
+XCWC1A C1A  VSS  cparasitic c=110f            ; wire
+XCWS1B S1B  VSS  cparasitic c=160f            ; wire
+XCWC1B C1B  VSS  cparasitic c=110f            ; wire
+XCWS2  S2   VSS  cparasitic c=110f            ; wire
+XCWC2  C2   VSS  cparasitic c=110f            ; wire
+XCWS2A S2A  VSS  cparasitic c=160f            ; wire
+XCWC2A C2A  VSS  cparasitic c=110f            ; wire
+XCWS2B S2B  VSS  cparasitic c=140f            ; wire
+XCWC2B C2B  VSS  cparasitic c=105f            ; wire
+XCWGA  GA   VSS  cparasitic c=195f            ; wire
+XCWGB  GB   VSS  cparasitic c=195f            ; wire
+XCWSA  SA   VSS  cparasitic c=100f            ; wire
+XCWEA  EA   VSS  cparasitic c=95f             ; wire
+XCWSAO SAO  VSS  cparasitic c=155f            ; wire
+XCWEAO EAO  VSS  cparasitic c=110f            ; wire
+XCWSB  SB   VSS  cparasitic c=115f            ; wire
+XCWEB  EB   VSS  cparasitic c=110f            ; wire
+XCWSBO SBO  VSS  cparasitic c=155f            ; wire
+XCWEBO EBO  VSS  cparasitic c=110f            ; wire
+XCWCP  CP   VSS  cparasitic c=165f            ; wire
+XCWSBP SBP  VSS  cparasitic c=70f             ; wire
+XCWPG  PG   VSS  cparasitic c=85f             ; wire
+XCWCN  CN   VSS  cparasitic c=100f            ; wire
+XCWSBN SBN  VSS  cparasitic c=100f            ; wire
 
 .ends bota

@@ -93,34 +93,34 @@ XCLEADZC  src_mzc  VSS     cap_cmim w=27.2u l=27.2u                  ; matches X
 * Estimated wiring
 * ------------------------------------------------------------
 * each net as extracted from the drawn Q = 1.31 section, rounded to 5 fF
-XCWSD     src_d    VSS  cparasitic c=75f             ; wire
-XCWMD     mid_d    VSS  cparasitic c=60f             ; wire
-XCWPG     pgate    VSS  cparasitic c=225f            ; wire
-XCWSF     src_f    VSS  cparasitic c=140f            ; wire
-XCWMF     mid_f    VSS  cparasitic c=100f            ; wire
+XCWSD     src_d    VSS  cparasitic c=105f            ; wire
+XCWMD     mid_d    VSS  cparasitic c=85f             ; wire
+XCWPG     pgate    VSS  cparasitic c=240f            ; wire
+XCWSF     src_f    VSS  cparasitic c=155f            ; wire
+XCWMF     mid_f    VSS  cparasitic c=115f            ; wire
 XCWSZ     src_z    VSS  cparasitic c=175f            ; wire
-XCWMZ     mid_z    VSS  cparasitic c=115f            ; wire
+XCWMZ     mid_z    VSS  cparasitic c=125f            ; wire
 XCWSZC    src_zc   VSS  cparasitic c=170f            ; wire
-XCWMZC    mid_zc   VSS  cparasitic c=120f            ; wire
-XCWST     src_t    VSS  cparasitic c=100f            ; wire
-XCWTL     tail     VSS  cparasitic c=145f            ; wire
-XCWLE     load_ea  VSS  cparasitic c=135f            ; wire
-XCWSLD    src_ld   VSS  cparasitic c=85f             ; wire
-XCWSLO    src_lo   VSS  cparasitic c=95f             ; wire
-XCWDC     drain_cg VSS  cparasitic c=205f            ; wire
-XCWMMD    mid_md   VSS  cparasitic c=115f            ; wire
-XCWSMD    src_md   VSS  cparasitic c=115f            ; wire
-XCWMMZ    mid_mz   VSS  cparasitic c=120f            ; wire
-XCWSMZ    src_mz   VSS  cparasitic c=180f            ; wire
-XCWMMZC   mid_mzc  VSS  cparasitic c=115f            ; wire
-XCWSMZC   src_mzc  VSS  cparasitic c=175f            ; wire
-XCWSS     src_s    VSS  cparasitic c=95f             ; wire
-XCWMS     mid_s    VSS  cparasitic c=70f             ; wire
-XCWNC     ncasc    VSS  cparasitic c=140f            ; wire
-XCWRD     rep_d    VSS  cparasitic c=100f            ; wire, estimated by net kind until drawn
-XCWRS     rep_s    VSS  cparasitic c=70f             ; wire, estimated by net kind until drawn
-XCWSB     src_b    VSS  cparasitic c=95f             ; wire, estimated by net kind until drawn
-XCWMB     mid_b    VSS  cparasitic c=70f             ; wire, estimated by net kind until drawn
-XCWBUF    sbuf     VSS  cparasitic c=120f            ; wire, estimated by net kind until drawn
-XCWSK     src_k    VSS  cparasitic c=70f             ; wire, estimated by net kind until drawn
+XCWMZC    mid_zc   VSS  cparasitic c=125f            ; wire
+XCWST     src_t    VSS  cparasitic c=110f            ; wire
+XCWTL     tail     VSS  cparasitic c=170f            ; wire
+XCWLE     load_ea  VSS  cparasitic c=165f            ; wire
+XCWSLD    src_ld   VSS  cparasitic c=95f             ; wire
+XCWSLO    src_lo   VSS  cparasitic c=105f            ; wire
+XCWDC     drain_cg VSS  cparasitic c=230f            ; wire
+XCWMMD    mid_md   VSS  cparasitic c=140f            ; wire
+XCWSMD    src_md   VSS  cparasitic c=130f            ; wire
+XCWMMZ    mid_mz   VSS  cparasitic c=140f            ; wire
+XCWSMZ    src_mz   VSS  cparasitic c=205f            ; wire
+XCWMMZC   mid_mzc  VSS  cparasitic c=135f            ; wire
+XCWSMZC   src_mzc  VSS  cparasitic c=200f            ; wire
+XCWSS     src_s    VSS  cparasitic c=110f            ; wire
+XCWMS     mid_s    VSS  cparasitic c=85f             ; wire
+XCWNC     ncasc    VSS  cparasitic c=150f            ; wire
+XCWRD     rep_d    VSS  cparasitic c=110f            ; wire
+XCWRS     rep_s    VSS  cparasitic c=65f             ; wire
+XCWSB     src_b    VSS  cparasitic c=85f             ; wire
+XCWMB     mid_b    VSS  cparasitic c=65f             ; wire
+XCWBUF    sbuf     VSS  cparasitic c=110f            ; wire
+XCWSK     src_k    VSS  cparasitic c=60f             ; wire
 .ends cf

@@ -11,9 +11,11 @@ file mkdir build/layout
 # -----------------------------------------------------------------------------
 # MIM array of C1 and C2
 # -----------------------------------------------------------------------------
-set mim_unit      27.49            ;# side of one square unit, um
-set mim_rows      4                ;# units in each column
-set mim_columns   {D C1 C2 C1 C2 C1 C2 C1 C2 C1 D} ;# C1 (Z1), C2 (Z2) or D (dummy, VSS), 5 to 4 about the centre
+# Two bands of columns, the upper one the mirror image of the lower, so C1
+# and C2 share one centroid in x and in y.
+set mim_unit      30.52            ;# side of one square unit, um
+set mim_rows      2                ;# units in each column of a band
+set mim_columns   {D C1 C2 C1 C2 C1 C1 C2 C1 D} ;# lower band, C1 (Z1), C2 (Z2) or D (dummy, VSS)
 
 # -----------------------------------------------------------------------------
 # Device sizes
@@ -26,30 +28,30 @@ proc device {cell name type nets w l {ng 1}} {
 }
 
 # bota
-device bota XMT    nmos {IT IT VSS VSS}     16   2    4
-device bota XMTA   nmos {TA IT VSS VSS}     16   2    4
-device bota XMTB   nmos {TB IT VSS VSS}     16   2    4
+device bota XMT    nmos {IT IT VSS VSS}     36   4.5  4
+device bota XMTA   nmos {TA IT VSS VSS}     36   4.5  4
+device bota XMTB   nmos {TB IT VSS VSS}     36   4.5  4
 device bota XM1    nmos {D1 IN TA VSS}      64   1    4
 device bota XM2    nmos {D2 VREF TB VSS}    64   1    4
 device bota XM3    nmos {TA IN TB VSS}      22   1    1
 device bota XM4    nmos {TA VREF TB VSS}    22   1    1
 device bota XR1    rppd {VDD S1 VSS}        4    98
-device bota XP1    pmos {C1 D1 S1 VDD}      36.7   1.18 2
+device bota XP1    pmos {C1 D1 S1 VDD}      36.7 1.18 2
 device bota XP1C   pmos {D1 CP C1 VDD}      40   0.5  4
 device bota XR1A   rppd {VDD S1A VSS}       4    98
-device bota XP1A   pmos {C1A D1 S1A VDD}    36.7   1.18 2
+device bota XP1A   pmos {C1A D1 S1A VDD}    36.7 1.18 2
 device bota XP1AC  pmos {XP CP C1A VDD}     40   0.5  4
 device bota XR1B   rppd {VDD S1B VSS}       4    98
-device bota XP1B   pmos {C1B D1 S1B VDD}    36.7   1.18 2
+device bota XP1B   pmos {C1B D1 S1B VDD}    36.7 1.18 2
 device bota XP1BC  pmos {GA CP C1B VDD}     40   0.5  4
 device bota XR2    rppd {VDD S2 VSS}        4    98
-device bota XP2    pmos {C2 D2 S2 VDD}      36.7   1.18 2
+device bota XP2    pmos {C2 D2 S2 VDD}      36.7 1.18 2
 device bota XP2C   pmos {D2 CP C2 VDD}      40   0.5  4
 device bota XR2A   rppd {VDD S2A VSS}       4    98
-device bota XP2A   pmos {C2A D2 S2A VDD}    36.7   1.18 2
+device bota XP2A   pmos {C2A D2 S2A VDD}    36.7 1.18 2
 device bota XP2AC  pmos {XN CP C2A VDD}     40   0.5  4
 device bota XR2B   rppd {VDD S2B VSS}       4    98
-device bota XP2B   pmos {C2B D2 S2B VDD}    36.7   1.18 2
+device bota XP2B   pmos {C2B D2 S2B VDD}    36.7 1.18 2
 device bota XP2BC  pmos {GB CP C2B VDD}     40   0.5  4
 device bota XRNA   rppd {SA VSS VSS}        4    90
 device bota XNA    nmos {EA GA SA VSS}      27   2.7  2
@@ -63,54 +65,82 @@ device bota XNBC   nmos {GB CN EB VSS}      32   0.5  4
 device bota XRNBO  rppd {SBO VSS VSS}       4    90
 device bota XNBO   nmos {EBO GB SBO VSS}    27   2.7  2
 device bota XNBOC  nmos {XP CN EBO VSS}     32   0.5  4
-device bota XMB    nmos {CP IT VSS VSS}     3.2  2    1
+device bota XMB    nmos {CP IT VSS VSS}     7.26 4.5  1
 device bota XRBP   rppd {VDD SBP VSS}       1    332
 device bota XPBP   pmos {CP CP SBP VDD}     8    0.5  1
-device bota XMB2   nmos {PG IT VSS VSS}     1.6  2    1
+device bota XMB2   nmos {PG IT VSS VSS}     3.78 4.5  1
 device bota XPD    pmos {PG PG VDD VDD}     4    1    1
 device bota XPN    pmos {CN PG VDD VDD}     8    1    2
 device bota XNBN   nmos {CN CN SBN VSS}     6.4  0.5  1
 device bota XRBN   rppd {SBN VSS VSS}       1    310
+device bota XCL1A1 cmim {VDD S1A}         14.3 14.3
+device bota XCL1A2 cmim {VDD S1A}         14.3 14.3
+device bota XCL1B1 cmim {VDD S1B}         14.3 14.3
+device bota XCL1B2 cmim {VDD S1B}         14.3 14.3
+device bota XCL2A1 cmim {VDD S2A}         14.3 14.3
+device bota XCL2A2 cmim {VDD S2A}         14.3 14.3
+device bota XCL2B1 cmim {VDD S2B}         14.3 14.3
+device bota XCL2B2 cmim {VDD S2B}         14.3 14.3
+device bota XCLAO  cmim {SAO VSS}         14.3 14.3
+device bota XCLBO  cmim {SBO VSS}         14.3 14.3
+device bota XCLT1  cmim {TA TB}           14.3 14.3
+device bota XCLT2  cmim {TB TA}           14.3 14.3
+device bota XCLT3  cmim {TA TB}           14.3 14.3
+device bota XCLT4  cmim {TB TA}           14.3 14.3
+device bota XCLT5  cmim {TA TB}           14.3 14.3
+device bota XCLT6  cmim {TB TA}           14.3 14.3
+device bota XCLT7  cmim {TA TB}           14.3 14.3
+device bota XCLT8  cmim {TB TA}           14.3 14.3
+device bota XCLT9  cmim {TA TB}           14.3 14.3
+device bota XCLT10 cmim {TB TA}           14.3 14.3
 
 # cf
-device cf XRDIODE   rppd {VDD src_d VSS}              1    77
-device cf XMDIODE   pmos {mid_d pgate src_d VDD}      12   2.25 1
-device cf XMDIODEC  pmos {pgate IBC mid_d mid_d}      6    1    1
-device cf XRSHIFT   rppd {pgate IBC VSS}              0.5  105
-device cf XRSRCF    rppd {VDD src_f VSS}              6    77
-device cf XMSRCF    pmos {mid_f pgate src_f VDD}      72   2.25 6
-device cf XMCASF    pmos {F IBC mid_f mid_f}          36   1    6
-device cf XRSRCZ    rppd {VDD src_z VSS}              7    77
-device cf XMSRCZ    pmos {mid_z pgate src_z VDD}      84   2.25 7
-device cf XMCASZ    pmos {Z IBC mid_z mid_z}          42   1    7
-device cf XRSRCZC   rppd {VDD src_zc VSS}             7    77
-device cf XMSRCZC   pmos {mid_zc pgate src_zc VDD}    84   2.25 7
-device cf XMCASZC   pmos {ZC IBC mid_zc mid_zc}       42   1    7
-device cf XRTAIL    rppd {VDD src_t VSS}              1    77
-device cf XMTAIL    pmos {tail pgate src_t VDD}       12   2.25 1
-device cf XMINF     pmos {LA F tail tail}             64   2    8
-device cf XMINREF   pmos {load_ea VREF tail tail}     64   2    8
-device cf XMLOADD   nmos {load_ea load_ea src_ld VSS} 16   4    2
-device cf XRLOADD   rppd {src_ld VSS VSS}             1    115
-device cf XMLOADO   nmos {LA load_ea src_lo VSS}      16   4    2
-device cf XRLOADO   rppd {src_lo VSS VSS}             1    115
-device cf XCCOMP    cmim {LA VSS}                     49.5   49.5
-device cf XMCG      pmos {drain_cg LB F F}            160  0.5  8
-device cf XMCASND   nmos {drain_cg ncasc mid_md VSS}  80   0.5  8
-device cf XMMIRD    nmos {mid_md drain_cg src_md VSS} 64   1.5  4
-device cf XRMIRD    rppd {src_md VSS VSS}             8    62
-device cf XMCASNZ   nmos {Z ncasc mid_mz VSS}         80   0.5  8
-device cf XMMIRZ    nmos {mid_mz drain_cg src_mz VSS} 64   1.5  4
-device cf XRMIRZ    rppd {src_mz VSS VSS}             8    62.08
-device cf XMCASNZC  nmos {ZC ncasc mid_mzc VSS}       80   0.5  8
-device cf XMMIRZC   nmos {mid_mzc drain_cg src_mzc VSS} 64   1.5  4
-device cf XRMIRZC   rppd {src_mzc VSS VSS}            8    62
-device cf XRSHIFTN  rppd {VDD src_s VSS}              1    77
-device cf XMSHIFTN  pmos {mid_s pgate src_s VDD}      12   2.25 1
-device cf XMSHIFTNC pmos {ncasc IBC mid_s mid_s}      6    1    1
-device cf XRCASC    rppd {ncasc drain_cg VSS}         0.5  117
-device cf XCLEADZ   cmim {src_mz VSS}                 30   30
-device cf XCLEADZC  cmim {src_mzc VSS}                30   30
+device cf XRDIODE   rppd {VDD src_d VSS}                 1    77
+device cf XMDIODE   pmos {mid_d pgate src_d VDD}         12   2.25 1
+device cf XMDIODEC  pmos {pgate IBC mid_d mid_d}         6    1    1
+device cf XRSHIFT   rppd {pgate IBC VSS}                 0.5  105
+device cf XRSRCF    rppd {VDD src_f VSS}                 6    77
+device cf XMSRCF    pmos {mid_f pgate src_f VDD}         72   2.25 6
+device cf XMCASF    pmos {F IBC mid_f mid_f}             36   1    6
+device cf XRSRCZ    rppd {VDD src_z VSS}                 6    77
+device cf XMSRCZ    pmos {mid_z pgate src_z VDD}         72   2.25 6
+device cf XMCASZ    pmos {Z IBC mid_z mid_z}             36   1    6
+device cf XRSRCZC   rppd {VDD src_zc VSS}                6    77
+device cf XMSRCZC   pmos {mid_zc pgate src_zc VDD}       72   2.25 6
+device cf XMCASZC   pmos {ZC IBC mid_zc mid_zc}          36   1    6
+device cf XRTAIL    rppd {VDD src_t VSS}                 1    77
+device cf XMTAIL    pmos {tail pgate src_t VDD}          12   2.25 1
+device cf XMINF     pmos {LA F tail tail}                64   2    8
+device cf XMINREF   pmos {load_ea VREF tail tail}        64   2    8
+device cf XMLOADD   nmos {load_ea load_ea src_ld VSS}    16   4    2
+device cf XRLOADD   rppd {src_ld VSS VSS}                1    115
+device cf XMLOADO   nmos {LA load_ea src_lo VSS}         16   4    2
+device cf XRLOADO   rppd {src_lo VSS VSS}                1    115
+device cf XCCOMP    cmim {LA VSS}                        49.5 49.5
+device cf XMCG      pmos {drain_cg LB F F}               160  0.5  8
+device cf XMCASND   nmos {drain_cg ncasc mid_md VSS}     60   0.5  4
+device cf XMMIRD    nmos {mid_md drain_cg src_md VSS}    100  1    4
+device cf XRMIRD    rppd {src_md VSS VSS}                8    117.8
+device cf XMCASNZ   nmos {Z ncasc mid_mz VSS}            60   0.5  4
+device cf XMMIRZ    nmos {mid_mz drain_cg src_mz VSS}    100  1    4
+device cf XRMIRZ    rppd {src_mz VSS VSS}                8    117.95
+device cf XMCASNZC  nmos {ZC ncasc mid_mzc VSS}          60   0.5  4
+device cf XMMIRZC   nmos {mid_mzc drain_cg src_mzc VSS}  100  1    4
+device cf XRMIRZC   rppd {src_mzc VSS VSS}               8    117.8
+device cf XRSHIFTN  rppd {VDD src_s VSS}                 1    77
+device cf XMSHIFTN  pmos {mid_s pgate src_s VDD}         12   2.25 1
+device cf XMSHIFTNC pmos {rep_d IBC mid_s mid_s}         6    1    1
+device cf XMREP     nmos {rep_d rep_d rep_s VSS}         6    1    1
+device cf XRREP     rppd {rep_s VSS VSS}                 1    80
+device cf XRSHIFTB  rppd {VDD src_b VSS}                 1    77
+device cf XMSHIFTB  pmos {mid_b pgate src_b VDD}         12   2.25 1
+device cf XMSHIFTBC pmos {sbuf IBC mid_b mid_b}          6    1    1
+device cf XMBUFP    pmos {sbuf drain_cg VSS sbuf}        40   0.5  1
+device cf XRCASC    rppd {sbuf ncasc VSS}                0.5  95
+device cf XMSINK    nmos {ncasc rep_d src_k VSS}         3    1    1
+device cf XRSINK    rppd {src_k VSS VSS}                 1    160
+device cf XCLEADZ   cmim {src_mz VSS}                    27.2 27.2
+device cf XCLEADZC  cmim {src_mzc VSS}                   27.2 27.2
 
 # VREF filter of biquad_hq
 device vref_filter XRV  rppd {VREF VRL VSS}           1    38
@@ -200,8 +230,8 @@ proc gds_string {text} {
 }
 
 proc marker_gds {path cell layer datatype width height} {
-    set x [expr {round($width * 500.0)}]
-    set y [expr {round($height * 500.0)}]
+    set x [expr {5 * int(ceil($width * 100.0 - 1e-6))}]
+    set y [expr {5 * int(ceil($height * 100.0 - 1e-6))}]
     set date [binary format S12 {125 1 1 0 0 0 125 1 1 0 0 0}]
     set units [binary format H16H16 3E4189374BC6A7EF 3944B82FA09B5A53]
     set stream [gds_record 0002 [binary format S 600]]
@@ -316,6 +346,20 @@ proc tap_strip {kind net x1 x2 y} {
     lappend pins [list $net [expr {$x1 + 0.4}] [expr {$y + 0.5}] m2]
 }
 
+# joins the strips under and over a tall island
+proc tap_column {kind x y1 y2} {
+    if {$kind eq "pmos"} {
+        set diff hvnsd
+        set contact hvnsc
+    } else {
+        set diff hvpsd
+        set contact hvpsc
+    }
+    rect $diff $x $y1 [expr {$x + 1.0}] $y2
+    rect $contact [expr {$x + 0.42}] [expr {$y1 + 0.15}] [expr {$x + 0.58}] [expr {$y2 - 0.15}]
+    rect m1 [expr {$x + 0.35}] [expr {$y1 + 0.1}] [expr {$x + 0.65}] [expr {$y2 - 0.1}]
+}
+
 # substrate ring, its net reached from the top left corner
 proc tap_ring {net x1 y1 x2 y2} {
     global pins
@@ -381,7 +425,7 @@ proc row {cell kind y args} {
                 regexp {s(\d+)} $split -> segments
                 if {[regexp {p(\d+)} $split -> units]} {set placed $units}
                 regexp {u(\d+)} $split -> units
-                set lseg [expr {round(100.0 * $l / $segments) / 100.0}]
+                set lseg [expr {round(200.0 * $l / $segments) / 200.0}]
                 set wunit [expr {double($w) / $units}]
                 if {$dummy} {
                     set segments 1
@@ -426,6 +470,10 @@ proc row {cell kind y args} {
             tap_strip $kind $body $start $right [expr {$bottom - 1.6}]
             if {$top - $bottom > 18.0} {
                 tap_strip $kind $body $start $right [expr {$top + 0.9}]
+                # The middle of a finger over 36 um is beyond LU.a's 20 um of both strips.
+                if {$top - $bottom > 36.0} {
+                    tap_column $kind $start [expr {$bottom - 1.6}] [expr {$top + 1.9}]
+                }
                 set top [expr {$top + 1.9}]
             }
             if {$kind eq "pmos"} {
@@ -594,6 +642,10 @@ set serial 0
 start_cell bota
 
 row bota res 0.0 {VSS -XRNA:s2 XRNA:s2 XRNB:s2 XRNAO:s2 XRNBO:s2 -XRNA:s2 XRBN:s7}
+
+# NMOS copy leads over their resistors, pair lead alternating in direction
+row bota cap [next_y bota 4.0] {VSS XCLAO XCLBO} {VSS XCLT1 XCLT2 XCLT3 XCLT4 XCLT5 XCLT6 XCLT7 XCLT8 XCLT9 XCLT10}
+
 row bota nmos [next_y bota 4.0] {VSS -XMT XMTA:1 XMTB:1 XMT:1 XMT:1 XMTB:1 XMTA:1 \
         XMTA:1 XMTB:1 XMT:1 XMT:1 XMTB:1 XMTA:1 -XMT XMB XMB2}
 row bota nmos [next_y bota 4.0] {VSS -XM1 XM1:1 XM2:1 XM2:1 XM1:1 XM3 XM4 \
@@ -605,6 +657,9 @@ row bota pmos [next_y bota 4.0] {VDD -XP1C XP1C:2 XP2C:2 XP1AC:2 XP2AC:2 XP1BC:2
 row bota pmos [next_y bota 4.0] {VDD -XP1 XP1:1 XP2:1 XP1A:1 XP2A:1 XP1B:1 XP2B:1 \
         XP2B:1 XP1B:1 XP2A:1 XP1A:1 XP2:1 XP1:1 -XP1 XPBP XPD XPN}
 row bota res [next_y bota 4.0] {VSS -XR1:s2 XR1:s2 XR2:s2 XR1A:s2 XR2A:s2 XR1B:s2 XR2B:s2 -XR1:s2 XRBP:s7}
+
+# PMOS copy leads, mirrored about the copies' centre
+row bota cap [next_y bota 4.0] {VDD XCL1A1 XCL2A1 XCL1B1 XCL2B1 XCL2B2 XCL1B2 XCL2A2 XCL1A2}
 check_fingers bota
 trunks bota {IN XP XN VREF IT VDD VSS}
 
@@ -618,21 +673,22 @@ start_cell cf
 row cf res 0.0 {VSS -XRLOADD:s3 XRLOADD:s3 XRLOADO:s3 -XRLOADD:s3 \
         -XRMIRD:u4s2 XRMIRD:u4s2 XRMIRZ:u4s2 XRMIRZC:u4s2 XRMIRD:u4s2 XRMIRZ:u4s2 XRMIRZC:u4s2 \
         XRMIRZC:u4s2 XRMIRZ:u4s2 XRMIRD:u4s2 XRMIRZC:u4s2 XRMIRZ:u4s2 XRMIRD:u4s2 -XRMIRD:u4s2 \
-        XRCASC:s2 XRSHIFT:s3}
+        XRCASC:s2 XRSHIFT:s3 XRREP:s2 XRSINK:s3}
 row cf nmos [next_y cf 4.0] {VSS -XMLOADD XMLOADD:1 XMLOADO:1 XMLOADO:1 XMLOADD:1 -XMLOADD}
 row cf nmos [next_y cf 4.0] {VSS -XMMIRD XMMIRD:1 XMMIRZ:1 XMMIRZC:1 XMMIRZC:1 XMMIRZ:1 XMMIRD:1 \
-        XMMIRD:1 XMMIRZ:1 XMMIRZC:1 XMMIRZC:1 XMMIRZ:1 XMMIRD:1 -XMMIRD}
-row cf nmos [next_y cf 4.0] {VSS -XMCASND XMCASND:2 XMCASNZ:2 XMCASNZC:2 XMCASNZC:2 XMCASNZ:2 XMCASND:2 \
-        XMCASND:2 XMCASNZ:2 XMCASNZC:2 XMCASNZC:2 XMCASNZ:2 XMCASND:2 -XMCASND}
+        XMMIRD:1 XMMIRZ:1 XMMIRZC:1 XMMIRZC:1 XMMIRZ:1 XMMIRD:1 -XMMIRD XMREP XMSINK}
+row cf nmos [next_y cf 4.0] {VSS -XMCASND XMCASND:1 XMCASNZ:1 XMCASNZC:1 XMCASNZC:1 XMCASNZ:1 XMCASND:1 \
+        XMCASND:1 XMCASNZ:1 XMCASNZC:1 XMCASNZC:1 XMCASNZ:1 XMCASND:1 -XMCASND}
 row cf pmos [next_y cf 4.0] {tail -XMINF XMINF:2 XMINREF:2 XMINREF:2 XMINF:2 \
-        XMINF:2 XMINREF:2 XMINREF:2 XMINF:2 -XMINF} {F XMCG}
+        XMINF:2 XMINREF:2 XMINREF:2 XMINF:2 -XMINF} {F XMCG} {sbuf XMBUFP}
 row cf pmos [next_y cf 4.0] {VDD -XMSRCZ XMSRCZ:1 XMSRCZC:1 XMSRCF:1 XMSRCZ:1 XMSRCZC:1 XMSRCF:1 \
-        XMSRCZ:1 XMSRCZC:1 XMSRCF:1 XMSRCZ:1 XMTAIL XMDIODE XMSHIFTN XMSRCZC:1 XMSRCF:1 \
-        XMSRCZC:1 XMSRCZ:1 XMSRCF:1 XMSRCZC:1 XMSRCZ:1 XMSRCF:1 XMSRCZC:1 XMSRCZ:1 -XMSRCZ}
-row cf pmos [next_y cf 4.0] {mid_f XMCASF} {mid_z XMCASZ} {mid_zc XMCASZC} {mid_d XMDIODEC} {mid_s XMSHIFTNC}
-row cf res [next_y cf 4.0] {VSS -XRSRCZ:u7 XRSRCZ:u7 XRSRCZC:u7 XRSRCF:u6 XRSRCZ:u7 XRSRCZC:u7 XRSRCF:u6 \
-        XRSRCZ:u7 XRSRCZC:u7 XRSRCF:u6 XRSRCZ:u7 XRTAIL XRDIODE XRSHIFTN XRSRCZC:u7 XRSRCF:u6 \
-        XRSRCZC:u7 XRSRCZ:u7 XRSRCF:u6 XRSRCZC:u7 XRSRCZ:u7 XRSRCF:u6 XRSRCZC:u7 XRSRCZ:u7 -XRSRCZ:u7}
+        XMSRCZ:1 XMSRCZC:1 XMSRCF:1 XMTAIL XMDIODE XMSHIFTN XMSHIFTB XMSRCF:1 XMSRCZC:1 XMSRCZ:1 \
+        XMSRCF:1 XMSRCZC:1 XMSRCZ:1 XMSRCF:1 XMSRCZC:1 XMSRCZ:1 -XMSRCZ}
+row cf pmos [next_y cf 4.0] {mid_f XMCASF} {mid_z XMCASZ} {mid_zc XMCASZC} {mid_d XMDIODEC} \
+        {mid_s XMSHIFTNC} {mid_b XMSHIFTBC}
+row cf res [next_y cf 4.0] {VSS -XRSRCZ:u6 XRSRCZ:u6 XRSRCZC:u6 XRSRCF:u6 XRSRCZ:u6 XRSRCZC:u6 XRSRCF:u6 \
+        XRSRCZ:u6 XRSRCZC:u6 XRSRCF:u6 XRTAIL XRDIODE XRSHIFTN XRSHIFTB XRSRCF:u6 XRSRCZC:u6 XRSRCZ:u6 \
+        XRSRCF:u6 XRSRCZC:u6 XRSRCZ:u6 XRSRCF:u6 XRSRCZC:u6 XRSRCZ:u6 -XRSRCZ:u6}
 row cf cap [next_y cf 4.0] {VSS XCCOMP XCLEADZ XCLEADZC}
 check_fingers cf
 trunks cf {F Z ZC LA LB VREF IBC VDD VSS}
@@ -651,22 +707,30 @@ finish_cell zc_cfta
 # -----------------------------------------------------------------------------
 # MIM array
 # -----------------------------------------------------------------------------
-# Columns of equal units; every bottom plate joins one Metal5 plane on VSS,
-# and a substrate ring on VSS runs round the block.
+# Columns of equal units in two bands. The bottom plates of each band join a
+# Metal5 plane on VSS, and a substrate ring on VSS runs round the array.
 start_cell mim_array
-set pins {}
-set x 0.0
-foreach column $mim_columns {
-    set net [dict get {C1 Z1 C2 Z2 D VSS} $column]
-    lassign [cap_piece mim_array $column $mim_unit $mim_unit [expr {$column eq "D"}] [list $net VSS] $x 0.0 $mim_rows] x1 y1 x2 y2
-    set x [expr {$x2 + 1.2}]
+set y 0.0
+set bands [list $mim_columns [lreverse $mim_columns]]
+foreach columns $bands {
+    set pins {}
+    set x 0.0
+    set band_top $y
+    foreach column $columns {
+        set net [dict get {C1 Z1 C2 Z2 D VSS} $column]
+        lassign [cap_piece mim_array $column $mim_unit $mim_unit [expr {$column eq "D"}] [list $net VSS] $x $y $mim_rows] x1 y1 x2 y2
+        set x [expr {$x2 + 1.2}]
+        set band_top [expr {max($band_top, $y2)}]
+    }
+    rect m5 0 $y [expr {$x - 1.2}] [expr {$band_top - 3.55}]
+    if {$columns eq [lindex $bands end]} {
+        tap_ring VSS -4.0 -4.0 [expr {$x + 2.8}] [expr {$band_top + 1.5}]
+        channel mim_array [expr {$band_top + 1.5}] [expr {$x + 2.8}]
+    } else {
+        channel mim_array $band_top [expr {$x + 2.8}]
+        set y [next_y mim_array 2.0]
+    }
 }
-select top cell
-lassign [box values] ax1 ay1 ax2 ay2
-select clear
-rect m5 0 0 [expr {$x - 1.2}] [expr {$ay2 - 3.55}]
-tap_ring VSS -4.0 -4.0 [expr {$x + 2.8}] [expr {$ay2 + 1.5}]
-channel mim_array [expr {$ay2 + 1.5}] [expr {$x + 2.8}]
 trunks mim_array {Z1 Z2 VSS}
 finish_cell mim_array
 
