@@ -13,9 +13,9 @@ file mkdir build/layout
 # -----------------------------------------------------------------------------
 # Two bands of columns, the upper one the mirror image of the lower, so C1
 # and C2 share one centroid in x and in y.
-set mim_unit      30.52            ;# side of one square unit, um
-set mim_rows      2                ;# units in each column of a band
-set mim_columns   {D C1 C2 C1 C2 C1 C1 C2 C1 D} ;# lower band, C1 (Z1), C2 (Z2) or D (dummy, VSS)
+set mim_unit      27.66            ;# side of one square unit, um
+set mim_rows      3                ;# units in each column
+set mim_columns   {D C1 C1 C2 C1 C2 C1 C2 C1 C2 C1 C2 C1 C1 D} ;# C1 (Z1), C2 (Z2) or D (dummy, VSS), both centred on the middle column
 
 # -----------------------------------------------------------------------------
 # Device sizes
@@ -707,12 +707,15 @@ finish_cell zc_cfta
 # -----------------------------------------------------------------------------
 # MIM array
 # -----------------------------------------------------------------------------
-# Columns of equal units in two bands. The bottom plates of each band join a
-# Metal5 plane on VSS, and a substrate ring on VSS runs round the array.
+# Columns of equal units in one band, 8 of C1 and 5 of C2 mirrored about the
+# middle column. The bottom plates join a Metal5 plane on VSS, and a substrate
+# ring on VSS runs round the array.
 start_cell mim_array
 set y 0.0
-set bands [list $mim_columns [lreverse $mim_columns]]
-foreach columns $bands {
+set bands [list $mim_columns]
+set last [expr {[llength $bands] - 1}]
+for {set band 0} {$band <= $last} {incr band} {
+    set columns [lindex $bands $band]
     set pins {}
     set x 0.0
     set band_top $y
@@ -723,7 +726,7 @@ foreach columns $bands {
         set band_top [expr {max($band_top, $y2)}]
     }
     rect m5 0 $y [expr {$x - 1.2}] [expr {$band_top - 3.55}]
-    if {$columns eq [lindex $bands end]} {
+    if {$band == $last} {
         tap_ring VSS -4.0 -4.0 [expr {$x + 2.8}] [expr {$band_top + 1.5}]
         channel mim_array [expr {$band_top + 1.5}] [expr {$x + 2.8}]
     } else {
