@@ -91,6 +91,7 @@ def response_figures(freq, mag_db, reference=100e3, stop=8e6):
         "f3db_hz": f3db,
         "peak_db": float(np.max(relative[passband])),
         "rise_db": float(np.max(relative)),
+        "stop_rise_db": max(level_at(freq, relative, 2 * f3db), float(np.max(relative[np.asarray(freq) > 2 * f3db]))),
         "atten_db": -level_at(freq, relative, stop),
         "shape_2x_db": shape_error_db(freq, relative, f3db, 2),
         "shape_4x_db": shape_error_db(freq, relative, f3db, 4),

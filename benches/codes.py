@@ -19,6 +19,7 @@ def main():
     print(f"f3db_max_mhz = {max(f3db):.5f}")
     print(f"step_max_pct = {measure.largest_step_pct(f3db):.4f}")
     print(f"peak_code31_db = {figures[31]['rise_db']:.4f}")
+    print(f"stop_rise_code31_db = {figures[31]['stop_rise_db']:.3f}")
 
 
 if __name__ == "__main__":

@@ -214,7 +214,7 @@ the bench or run that covers it.
      - moderate
      - Each lead is read at code 31 and the channel's response is run to 100 MHz
        at code 31 at every corner.
-     - ``codes`` (project row peak_code31 at every corner).
+     - ``codes`` (project row stop_code31 at every corner).
    * - R14
      - The tuning reach was planned with release 1's f-3dB slope over the code,
        which the delay's Q rise inflates. Without it the slope follows the OTA's

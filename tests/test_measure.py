@@ -70,8 +70,19 @@ def test_rise_reaches_past_the_stop_band():
     resonance = 1.0 * np.exp(-(np.log(FREQ / 50e6) / 0.05) ** 2)
     figures = measure.response_figures(FREQ, np.maximum(butterworth_db(FREQ, 2e6), -200) * (FREQ < 30e6) + resonance)
     assert figures["rise_db"] == pytest.approx(1.0, abs=0.05)
+    assert figures["stop_rise_db"] == pytest.approx(1.0, abs=0.05)
     assert figures["peak_db"] < 0.01
     assert measure.response_figures(FREQ, butterworth_db(FREQ, 2e6))["rise_db"] < 0.01
+
+
+def test_stop_band_rise_reads_the_highest_level_beyond_twice_f3db():
+    figures = measure.response_figures(FREQ, butterworth_db(FREQ, 2e6))
+    assert figures["stop_rise_db"] == pytest.approx(-10 * np.log10(1 + 2 ** 8), abs=0.1)
+    # a passband peak does not count, a bump at 20 MHz does
+    peaked = butterworth_db(FREQ, 2e6) + 0.8 * np.exp(-(np.log(FREQ / 1.5e6) / 0.1) ** 2)
+    assert measure.response_figures(FREQ, peaked)["stop_rise_db"] < -20
+    bump = np.maximum(butterworth_db(FREQ, 2e6), -15 - 100 * np.log(FREQ / 20e6) ** 2)
+    assert measure.response_figures(FREQ, bump)["stop_rise_db"] == pytest.approx(-15, abs=0.5)
 
 
 def test_prototype_passband_is_flat():
