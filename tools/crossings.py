@@ -475,6 +475,12 @@ def trim_rows(case, runs, crossing):
             figures["gain_db"], "dB", 3, row_limit("gain_passband")),
         Row(case, figure_name(case, crossing.label, "atten8_db"), f"{tag} {code}: attenuation at 8 MHz",
             figures["atten_db"], "dB", 1, row_limit("atten_8mhz")),
+        Row(case, figure_name(case, crossing.label, "flat_db"), f"{tag} {code}: passband against the prototype",
+            figures["flat_db"], "dB", 3, row_limit("passband_flat")),
+        Row(case, figure_name(case, crossing.label, "shape_2x_db"), f"{tag} {code}: shape at 2 x f-3dB",
+            figures["shape_2x_db"], "dB", 3, row_limit("response_shape_2x")),
+        Row(case, figure_name(case, crossing.label, "shape_4x_db"), f"{tag} {code}: shape at 4 x f-3dB",
+            figures["shape_4x_db"], "dB", 3, row_limit("response_shape_4x")),
     ]
 
 
@@ -546,6 +552,10 @@ def mixer_cap_response(runs, crossing):
                 values["f3db_hz"] / 1e6, "MHz", 3, f3db_limit(code)),
             Row(case, f"{key}_peak_db", f"{tag}: passband peak", values["peak_db"], "dB", 3,
                 row_limit("passband_peak")),
+            Row(case, f"{key}_flat_db", f"{tag}: passband against the prototype", values["flat_db"], "dB", 3,
+                row_limit("passband_flat")),
+            Row(case, f"{key}_shape_4x_db", f"{tag}: shape at 4 x f-3dB", values["shape_4x_db"], "dB", 3,
+                row_limit("response_shape_4x")),
         ]
     return rows
 
