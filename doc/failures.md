@@ -278,3 +278,20 @@ cells' own files, so a run after a cell edit and before `make layout` simulates 
 and bota, and every run of that kind leaves out their wire estimates (f-3dB 1.957 MHz against
 2.178 MHz at tt). Design runs use the project's own tools, which read cells/ directly, and
 `make layout` is run before a sign-off run.
+
+## 30. Follower common-gate device out of drain room under signal
+
+The first lighter follower mirror (40 um2 gates, 7 kohm degeneration, cascode gates on a
+replica diode) cut the follower's excess delay at tt from 3.42 and 4.50 ns to 1.59 and
+2.44 ns, but at full-scale signal the common-gate device lost its drain room (`cf_dc`
+headroom -256 mV at slow). The replica held the cascode gates still while the mirror input
+swung. The cascode gates now follow the input through a PMOS source follower, and the mirror
+degeneration was cut to 3.8 kohm, which gave the drain room back at every corner.
+
+## 31. Channel fit traded f-3dB for shape
+
+A first capacitor fit over several corners at once weighed the f-3dB of its first case too
+lightly, and drifted to 1.22 MHz at tt. The shape rows are read against each response's own
+f-3dB, so they do not hold the capacitors' common scale, and the fit lowered every corner's
+shape error by raising all four capacitors together. The f-3dB term of `tools/channel_fit.py`
+now weighs 400 dB of residual per decade (about 1 dB for 0.6 %).
