@@ -11,11 +11,11 @@ file mkdir build/layout
 # -----------------------------------------------------------------------------
 # MIM array of C1 and C2
 # -----------------------------------------------------------------------------
-# Two bands of columns, the upper one the mirror image of the lower, so C1
-# and C2 share one centroid in x and in y.
-set mim_unit      27.66            ;# side of one square unit, um
-set mim_rows      3                ;# units in each column
-set mim_columns   {D C1 C1 C2 C1 C2 C1 C2 C1 C2 C1 C2 C1 C1 D} ;# C1 (Z1), C2 (Z2) or D (dummy, VSS), both centred on the middle column
+# One band of columns, mirrored about its middle, so C1 and C2 share one
+# centroid.
+set mim_unit      27.08            ;# side of one square unit, um
+set mim_rows      4                ;# units in each column
+set mim_columns   {D C1 C1 C2 C1 C2 C2 C1 C2 C1 C1 D} ;# C1 (Z1), C2 (Z2) or D (dummy, VSS), both mirrored about the middle
 
 # -----------------------------------------------------------------------------
 # Device sizes
@@ -707,8 +707,8 @@ finish_cell zc_cfta
 # -----------------------------------------------------------------------------
 # MIM array
 # -----------------------------------------------------------------------------
-# Columns of equal units in one band, 8 of C1 and 5 of C2 mirrored about the
-# middle column. The bottom plates join a Metal5 plane on VSS, and a substrate
+# Columns of equal units in one band, 6 of C1 and 4 of C2 mirrored about the
+# middle. The bottom plates join a Metal5 plane on VSS, and a substrate
 # ring on VSS runs round the array.
 start_cell mim_array
 set y 0.0

@@ -31,8 +31,11 @@ with ideal stand-ins against the equations above (`benches/block/ideal_biquad.sp
 gain 0.015 dB at 100 kHz, peak 3.008 dB for Q = 1.3066, where 3.01 dB is due).
 
 The follower is a regulated common-gate stage. A PMOS common-gate device, in its own well,
-carries the class-A bias plus the signal from F into a wide-swing cascode NMOS mirror whose
-copies drive Z and ZC. An error amplifier compares F with VREF and drives the common-gate
+carries the class-A bias plus the signal from F into a degenerated NMOS mirror whose
+copies drive Z and ZC. The mirror's cascode gates follow its input through a PMOS source
+follower, so both mirror devices keep their drain room over the signal swing, and a 1.1 pF
+lead capacitor across each output's 3.8 kohm degeneration puts a zero on the mirror's input
+pole. An error amplifier compares F with VREF and drives the common-gate
 gate, which keeps F within a fraction of a millivolt of VREF. The input impedance of the
 input follower (45 uA) is 67 ohm at 100 kHz and rises as an inductance to 1.15 kohm at 2 MHz
 (the model's block runs at tt, `doc/model.md`), because XCCOMP sets the error amplifier's
@@ -40,11 +43,17 @@ crossover for a stable loop with a 20 pF mixer. The follower bias is set by plac
 both followers of the first section and 30 uA in the second section.
 
 The OTA is an NMOS pair with split tails and two triode devices between its sources,
-degenerated PMOS loads, and cascoded mirrors to its two outputs. Its gm is 251 uS at a
+degenerated PMOS loads, and cascoded mirrors to its two outputs. Lead capacitors take out
+the delay of its mirrors. A 0.61 pF capacitor across the degeneration resistor of each PMOS
+copy and a 0.31 pF capacitor across that of each NMOS output copy place a zero on the pole
+of the diode that feeds the copy, and leave the DC ratio untouched. A 3.1 pF capacitor across
+the triode degeneration (TA to TB) takes out the delay of the pair's diode nodes, with a zero
+that follows 1/gm over the code and the corner. Its gm is 251 uS at a
 tail of 62.5 uA, and gm follows the tail current with an exponent of 0.68.
 
-The bias DAC mirrors IBIAS into 32 fixed units plus binary units of 1 to 16 switched by
-the code, and copies the sum to the four OTA bias pins: I_IT = 0.714 uA x (32 + code). It
+The bias DAC mirrors IBIAS into 27 fixed units plus binary units of 1 to 16 switched by
+the code, and copies the sum to the four OTA bias pins through a 16/7 PMOS mirror:
+I_IT = 0.816 uA x (27 + code), 31.8 uA at the default code 12. It
 also sinks the four fixed follower biases. The ZC copies of the followers (high-pass and
 band-pass currents) are unused in this release and return to VDD.
 
@@ -346,7 +355,8 @@ current followers. The port changed the following, each for the reason given.
 | Regulated common-gate follower with a PMOS common-gate device | one follower must hold a low input impedance and a stable loop both at the mixer and inside the biquad, and an NMOS stack does not fit in VDD/2 at 3.0 V and -20 C |
 | Inverting follower with the OTA outputs exchanged | one mirror less in the signal path; the DC gain stays +1 |
 | Triode-degenerated OTA pair | linearity at 105 mV swing and a gm that follows the tail current |
-| Capacitors fitted on the channel's magnitude response | the follower and OTA delays, with the extracted wiring, raise both sections' Q |
+| Lead capacitors across the mirrors' degeneration and the pair's triode degeneration, cascode gates of the follower's mirror on a source follower | the offset budget sets long, degenerated mirrors, whose poles gave each integrator about 13 ns of delay; delay raises Q in proportion to frequency, so capacitors set against it hold the shape near f0 only. The leads cut it to 4 to 7 ns at the same device areas |
+| Capacitors fitted on the channel's magnitude response over the corners | the delay left, with the extracted wiring, still raises both sections' Q |
 | 5-bit tail-current DAC | process, supply and temperature move f0 by -20 to +27 % |
 | Local VREF filter of 10 kohm and 10 pF in each section | an 8 MHz signal on a shared VREF would reach every OTA |
 

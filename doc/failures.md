@@ -295,3 +295,13 @@ lightly, and drifted to 1.22 MHz at tt. The shape rows are read against each res
 f-3dB, so they do not hold the capacitors' common scale, and the fit lowered every corner's
 shape error by raising all four capacitors together. The f-3dB term of `tools/channel_fit.py`
 now weighs 400 dB of residual per decade (about 1 dB for 0.6 %).
+
+## 32. Passband ripple from the Q = 1.31 section's fixed unit ratio
+
+A channel fit over the corners with the Q = 1.31 section on 24 and 15 equal units left the
+passband 0.27 dB low at 0.4 times f-3dB and 0.39 dB high at 0.8 times at tt, and 0.51 dB
+high at slow (`tools/channel_fit.py` with `--tie biquad_hq`, run folder build/fit5). The tie
+keeps that section's capacitor ratio at the unit count, so only its unit size was free. An
+ideal fourth-order fit to those shape figures gave a Q of 1.364 for that section and 0.518
+for the Q = 0.54 section, each about 4 % from the prototype. C2 went up to 16 units (ratio
+1.5, four rows of units in place of three), and the fit was run again.
