@@ -80,6 +80,11 @@ def main():
 
     at = parse_at(args.at)
     cells = pathlib.Path(args.cells) if args.cells else sim.ROOT / "cells"
+    for section in ("biquad_lq", "biquad_hq"):
+        text = sim.require_file(cells / f"{section}.spice", "cell file").read_text()
+        if not all(f"\nXL{k} " in text for k in (1, 2)):
+            raise ValueError(f"{cells / section}.spice has no triode leads XL1 and XL2; "
+                             "they are in doc/records/shape_5_triode_lead.patch")
     out = pathlib.Path(args.out) if args.out else sim.ROOT / "build" / "leads" / args.corner
     run = sim.Local(args.corner, out, cells=cells, at=at)
     print(f"corner {args.corner}{' at ' + args.at if args.at else ''}, code {args.code}")

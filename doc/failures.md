@@ -305,3 +305,14 @@ keeps that section's capacitor ratio at the unit count, so only its unit size wa
 ideal fourth-order fit to those shape figures gave a Q of 1.364 for that section and 0.518
 for the Q = 0.54 section, each about 4 % from the prototype. C2 went up to 16 units (ratio
 1.5, four rows of units in place of three), and the fit was run again.
+
+## 33. Triode lead under the integrating capacitors leaves the delay's corner spread
+
+Leads that follow the OTA's 1/gm, with Rz*C set to the integrator delay at tt, brought the
+passband within 0.27 dB of the prototype at every corner, but the shape at 4 times f-3dB
+still spanned 2.69 dB (slow -1.39 dB, cold +1.31 dB) and the 2 times row missed at fast and
+cold (schematic runs of the shape record's fifth attempt). The code search sets gm/C to one
+value at every corner, so Rz*C at the chosen code moves by 3.5 % while the delay moves by
+33 % (4.81 to 6.38 ns), mostly in the follower at its fixed bias. A lead biased from a fixed
+current carries the capacitor corner and tracks worse. The leads were not taken into the
+cells. The follower delay's spread over the corners must be cut where it arises.

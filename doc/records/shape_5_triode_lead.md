@@ -22,7 +22,10 @@ in between to keep Rz*C on the tt delay:
         --tie biquad_hq -j 2 --evaluations 12 --out build/lead_fit
     python3 tools/channel_fit.py (same cases) --evaluations 8 --out build/lead_fit2
 
-The lead and capacitor values that result are listed below (tt, code 12).
+The trial circuit is not part of the cells. It is kept beside this record as
+doc/records/shape_5_triode_lead.patch, which applies to commit 44a78a1 (`git apply`) and
+also lets `tools/biquad_fit.py` find the capacitors on the new bottom-plate nodes. The lead
+and capacitor values that result are listed below (tt, code 12).
 
 | Integrator | Lead | Rz (ohm) | C | Rz*C (ns) |
 | --- | --- | --- | --- | --- |
