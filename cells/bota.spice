@@ -7,9 +7,9 @@
 * ------------------------------------------------------------
 * Tail bias
 * ------------------------------------------------------------
-XMT    IT   IT   VSS  VSS sg13_hv_nmos w=36u l=4.5u ng=4   ; 4 units at I_IT, 162 um2 for gm match, IT at 0.8 to 1.0 V
-XMTA   TA   IT   VSS  VSS sg13_hv_nmos w=36u l=4.5u ng=4   ; equal to XMT, half tail = I_IT
-XMTB   TB   IT   VSS  VSS sg13_hv_nmos w=36u l=4.5u ng=4   ; equal to XMT
+XMT    IT   IT   VSS  VSS sg13_hv_nmos w=72u l=9u ng=4     ; 4 units at I_IT, 648 um2 for gm match, IT at 0.8 to 1.0 V
+XMTA   TA   IT   VSS  VSS sg13_hv_nmos w=72u l=9u ng=4     ; equal to XMT, half tail = I_IT
+XMTB   TB   IT   VSS  VSS sg13_hv_nmos w=72u l=9u ng=4     ; equal to XMT
 
 * ------------------------------------------------------------
 * Input pair
@@ -83,11 +83,11 @@ XNBOC  XP   CN   EBO  VSS sg13_hv_nmos w=32u l=0.5u ng=4   ; equal to XNAC
 * current density, so the mirror Vds tracks the degeneration drop over code and
 * corner. XNBN is fed from a plain PMOS diode, because a degenerated copy of
 * XPBP runs out of Vds at 3.0 V and the top code.
-XMB    CP   IT   VSS  VSS sg13_hv_nmos w=7.26u l=4.5u ng=1 ; I_IT / 5, 1 % wide to hold CP at the long tail
+XMB    CP   IT   VSS  VSS sg13_hv_nmos w=14.52u l=9u ng=1 ; I_IT / 5, 1 % wide to hold CP at the long tail
 XRBP   VDD  SBP  VSS rppd w=1u l=332u                      ; 0.54 V at I_IT / 5
 XPBP   CP   CP   SBP  VDD sg13_hv_pmos w=8u l=0.5u ng=1    ; PMOS cascode density
 
-XMB2   PG   IT   VSS  VSS sg13_hv_nmos w=3.78u l=4.5u ng=1 ; I_IT / 10, 5 % wide to hold CN at the long tail
+XMB2   PG   IT   VSS  VSS sg13_hv_nmos w=7.56u l=9u ng=1 ; I_IT / 10, 5 % wide to hold CN at the long tail
 XPD    PG   PG   VDD  VDD sg13_hv_pmos w=4u l=1u ng=1      ; plain diode for the NMOS-side feed
 XPN    CN   PG   VDD  VDD sg13_hv_pmos w=8u l=1u ng=2      ; 2 x XPD, I_IT / 5 into XNBN
 

@@ -28,9 +28,9 @@ proc device {cell name type nets w l {ng 1}} {
 }
 
 # bota
-device bota XMT    nmos {IT IT VSS VSS}     36   4.5  4
-device bota XMTA   nmos {TA IT VSS VSS}     36   4.5  4
-device bota XMTB   nmos {TB IT VSS VSS}     36   4.5  4
+device bota XMT    nmos {IT IT VSS VSS}     72   9    4
+device bota XMTA   nmos {TA IT VSS VSS}     72   9    4
+device bota XMTB   nmos {TB IT VSS VSS}     72   9    4
 device bota XM1    nmos {D1 IN TA VSS}      64   1    4
 device bota XM2    nmos {D2 VREF TB VSS}    64   1    4
 device bota XM3    nmos {TA IN TB VSS}      22   1    1
@@ -65,10 +65,10 @@ device bota XNBC   nmos {GB CN EB VSS}      32   0.5  4
 device bota XRNBO  rppd {SBO VSS VSS}       4    90
 device bota XNBO   nmos {EBO GB SBO VSS}    27   2.7  2
 device bota XNBOC  nmos {XP CN EBO VSS}     32   0.5  4
-device bota XMB    nmos {CP IT VSS VSS}     7.26 4.5  1
+device bota XMB    nmos {CP IT VSS VSS}     14.52 9    1
 device bota XRBP   rppd {VDD SBP VSS}       1    332
 device bota XPBP   pmos {CP CP SBP VDD}     8    0.5  1
-device bota XMB2   nmos {PG IT VSS VSS}     3.78 4.5  1
+device bota XMB2   nmos {PG IT VSS VSS}     7.56 9    1
 device bota XPD    pmos {PG PG VDD VDD}     4    1    1
 device bota XPN    pmos {CN PG VDD VDD}     8    1    2
 device bota XNBN   nmos {CN CN SBN VSS}     6.4  0.5  1
