@@ -214,7 +214,10 @@ the bench or run that covers it.
      - moderate
      - Each lead is read at code 31 and the channel's response is run to 100 MHz
        at code 31 at every corner.
-     - ``codes`` (project row stop_code31 at every corner).
+     - ``codes`` (project row stop_code31 at every corner); ``tools/leads.py``
+       at code 31 on the triode lead trial of the shape record's fifth attempt
+       (alpha*gm*Rz 0.144 to 0.146 with worst-case passives, schematic). That
+       trial was not taken into the cells.
    * - R14
      - The tuning reach was planned with release 1's f-3dB slope over the code,
        which the delay's Q rise inflates. Without it the slope follows the OTA's
