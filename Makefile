@@ -75,7 +75,7 @@ SECTION ?= build/extract/biquad_hq.spice
 .PHONY: extract
 extract: layout
 	signoff extract signoff/biquad_hq.toml --to build/extract
-CURVES  := response codes offset thd
+CURVES  := response shape codes offset thd
 
 .PHONY: plots
 plots:

@@ -11,17 +11,17 @@ XCV2  VRL  VSS cap_cmim w=57.68u l=57.68u
 
 * first integrator
 XA    IN  Z1 HP IN F2  VRL IT1 IC1 VDD VSS zc_cfta
-XC1A  Z1  VSS cap_cmim w=51.06u l=51.06u                ; 2 units, 7.8 pF, fitted on the channel
-XC1B  Z1  VSS cap_cmim w=51.06u l=51.06u
+XC1A  Z1  VSS cap_cmim w=50.03u l=50.03u                ; 2 units, 7.6 pF, fitted on the channel
+XC1B  Z1  VSS cap_cmim w=50.03u l=50.03u
 
 * second integrator
 XB    F2  Z2 BP IN OUT VRL IT2 IC2 VDD VSS zc_cfta
-XC2A  Z2  VSS cap_cmim w=69.96u l=69.96u              ; 6 units, 44.1 pF
-XC2B  Z2  VSS cap_cmim w=69.96u l=69.96u
-XC2C  Z2  VSS cap_cmim w=69.96u l=69.96u
-XC2D  Z2  VSS cap_cmim w=69.96u l=69.96u
-XC2E  Z2  VSS cap_cmim w=69.96u l=69.96u
-XC2F  Z2  VSS cap_cmim w=69.96u l=69.96u
+XC2A  Z2  VSS cap_cmim w=71.28u l=71.28u              ; 6 units, 45.8 pF
+XC2B  Z2  VSS cap_cmim w=71.28u l=71.28u
+XC2C  Z2  VSS cap_cmim w=71.28u l=71.28u
+XC2D  Z2  VSS cap_cmim w=71.28u l=71.28u
+XC2E  Z2  VSS cap_cmim w=71.28u l=71.28u
+XC2F  Z2  VSS cap_cmim w=71.28u l=71.28u
 
 * estimated wiring, as extracted on the same nets of the drawn Q = 1.31 section
 XCW1   Z1   VSS  cparasitic c=600f                     ; wire

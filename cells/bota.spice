@@ -19,10 +19,10 @@ XMTB   TB   IT   VSS  VSS sg13_hv_nmos w=72u l=9u ng=4     ; equal to XMT
 * law over the bias code and corners, and HD3 stays low.
 * XM1 and XM3 share one length because the HD3 cancellation and the gm law
 * rest on equal device laws. A long triode matches better but raises HD3.
-XM1    D1   IN   TA   VSS sg13_hv_nmos w=64u l=1u ng=4     ; gm/Id ~ 12 before degeneration
-XM2    D2   VREF TB   VSS sg13_hv_nmos w=64u l=1u ng=4     ; equal to XM1
-XM3    TA   IN   TB   VSS sg13_hv_nmos w=22u l=1u ng=1     ; W ratio ~ 3 to XM1, net gm 251 uS
-XM4    TA   VREF TB   VSS sg13_hv_nmos w=22u l=1u ng=1     ; equal to XM3
+XM1    D1   IN   TA   VSS sg13_hv_nmos w=90.4u l=1.41u ng=4  ; gm/Id ~ 12 before degeneration, 127 um2 for the f-3dB spread
+XM2    D2   VREF TB   VSS sg13_hv_nmos w=90.4u l=1.41u ng=4  ; equal to XM1
+XM3    TA   IN   TB   VSS sg13_hv_nmos w=31u l=1.41u ng=1    ; W ratio ~ 3 to XM1, net gm 251 uS
+XM4    TA   VREF TB   VSS sg13_hv_nmos w=31u l=1.41u ng=1    ; equal to XM3
 
 * ------------------------------------------------------------
 * PMOS loads and copies, side 1
@@ -127,8 +127,8 @@ XCLT10 TB   TA   cap_cmim w=14.3u l=14.3u            ; equal to XCLT1
 * Estimated wiring
 * ------------------------------------------------------------
 * each net as extracted from the drawn Q = 1.31 section, rounded to 5 fF
-XCWTA  TA   VSS  cparasitic c=220f            ; wire
-XCWTB  TB   VSS  cparasitic c=225f            ; wire
+XCWTA  TA   VSS  cparasitic c=235f            ; wire
+XCWTB  TB   VSS  cparasitic c=240f            ; wire
 XCWD1  D1   VSS  cparasitic c=205f            ; wire
 XCWD2  D2   VSS  cparasitic c=215f            ; wire
 XCWS1  S1   VSS  cparasitic c=95f             ; wire
@@ -155,7 +155,7 @@ XCWSBO SBO  VSS  cparasitic c=155f            ; wire
 XCWEBO EBO  VSS  cparasitic c=110f            ; wire
 XCWCP  CP   VSS  cparasitic c=165f            ; wire
 XCWSBP SBP  VSS  cparasitic c=70f             ; wire
-XCWPG  PG   VSS  cparasitic c=85f             ; wire
+XCWPG  PG   VSS  cparasitic c=70f             ; wire
 XCWCN  CN   VSS  cparasitic c=100f            ; wire
 XCWSBN SBN  VSS  cparasitic c=100f            ; wire
 

@@ -13,7 +13,7 @@ file mkdir build/layout
 # -----------------------------------------------------------------------------
 # One band of columns, mirrored about its middle, so C1 and C2 share one
 # centroid.
-set mim_unit      27.08            ;# side of one square unit, um
+set mim_unit      27.00            ;# side of one square unit, um
 set mim_rows      4                ;# units in each column
 set mim_columns   {D C1 C1 C2 C1 C2 C2 C1 C2 C1 C1 D} ;# C1 (Z1), C2 (Z2) or D (dummy, VSS), both mirrored about the middle
 
@@ -31,10 +31,10 @@ proc device {cell name type nets w l {ng 1}} {
 device bota XMT    nmos {IT IT VSS VSS}     72   9    4
 device bota XMTA   nmos {TA IT VSS VSS}     72   9    4
 device bota XMTB   nmos {TB IT VSS VSS}     72   9    4
-device bota XM1    nmos {D1 IN TA VSS}      64   1    4
-device bota XM2    nmos {D2 VREF TB VSS}    64   1    4
-device bota XM3    nmos {TA IN TB VSS}      22   1    1
-device bota XM4    nmos {TA VREF TB VSS}    22   1    1
+device bota XM1    nmos {D1 IN TA VSS}      90.4 1.41 4
+device bota XM2    nmos {D2 VREF TB VSS}    90.4 1.41 4
+device bota XM3    nmos {TA IN TB VSS}      31   1.41 1
+device bota XM4    nmos {TA VREF TB VSS}    31   1.41 1
 device bota XR1    rppd {VDD S1 VSS}        4    98
 device bota XP1    pmos {C1 D1 S1 VDD}      36.7 1.18 2
 device bota XP1C   pmos {D1 CP C1 VDD}      40   0.5  4

@@ -79,7 +79,8 @@ def report(args, name, corners, seeds, figures):
         f"corners  : {', '.join(corners)}",
         f"seeds    : {seeds}",
         f"section  : {SECTION}",
-        f"code     : {CODE}" if name != "codes" else "codes    : 0 to 31",
+        {"codes": "codes    : 0 to 31", "shape": "codes    : chosen at each corner, f-3dB nearest 2 MHz"}.get(
+            name, f"code     : {CODE}"),
         f"plot     : {args.plot.relative_to(sim.ROOT) if args.plot.is_relative_to(sim.ROOT) else args.plot}",
     ] + figures
     for line in lines:
@@ -122,6 +123,63 @@ def response(args, cells):
                      f"{figures['peak_db']:>10.4f}{figures['atten_db']:>11.2f}"
                      f"{figures['shape_2x_db']:>13.3f}{figures['shape_4x_db']:>13.3f}")
     report(args, "response", CORNERS, "none, nominal devices", lines)
+
+
+# -----------------------------------------------------------------------------
+# passband and shape against the prototype, chosen code
+# -----------------------------------------------------------------------------
+def shape(args, cells):
+    def corner_run(corner):
+        run = sim.Local(corner, args.out / corner, cells=cells)
+        code, figures = channel.trimmed(run)
+        table = measure.read_table(run.folder / f"trim{code}_code{code}", 2)
+        return code, figures, table
+
+    results = dict(zip(CORNERS, run_parallel(corner_run, CORNERS, args.jobs)))
+
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, (magnitude, error) = plt.subplots(1, 2, figsize=(9.6, 4.0), dpi=100)
+    ratio = np.logspace(-1.3, np.log10(5), 400)
+    magnitude.semilogx(ratio, measure.prototype_db(ratio), color="0.2", lw=0.9, ls="--",
+                       label="Butterworth, 4th order")
+    lines = [f"{'corner':<8}{'code':>6}{'f3db_mhz':>10}{'flat_db':>10}"
+             f"{'shape_0.5x_db':>15}{'shape_2x_db':>13}{'shape_4x_db':>13}"]
+    for corner, (code, figures, table) in results.items():
+        relative = table[:, 1] - figures["gain_db"]
+        normal = table[:, 0] / figures["f3db_hz"]
+        label = f"{corner}, code {code}"
+        magnitude.semilogx(normal, relative, color=COLOURS[corner], lw=1.2, label=label)
+        error.semilogx(normal, relative - measure.prototype_db(normal), color=COLOURS[corner], lw=1.2,
+                       label=label)
+        flat = measure.passband_error_db(table[:, 0], relative, figures["f3db_hz"])
+        half, double, quadruple = (measure.shape_error_db(table[:, 0], relative, figures["f3db_hz"], at)
+                                   for at in (0.5, 2.0, 4.0))
+        lines.append(f"{corner:<8}{code:>6}{figures['f3db_hz'] / 1e6:>10.4f}{flat:>10.3f}"
+                     f"{half:>15.3f}{double:>13.3f}{quadruple:>13.3f}")
+    magnitude.set_xlim(0.05, 1.5)
+    magnitude.set_ylim(-4, 1)
+    magnitude.set_yticks(np.arange(-4, 1.5, 1))
+    magnitude.set_xlabel("frequency / f-3dB")
+    magnitude.set_ylabel("|Iout/Iin| against the 100 kHz gain (dB)")
+    magnitude.set_title("passband, 1 dB scale")
+    error.plot([0.1, 0.9], [0.5, 0.5], color="0.4", lw=0.8)
+    error.plot([0.1, 0.9], [-0.5, -0.5], color="0.4", lw=0.8)
+    error.plot([2, 4], [1, 1], color="0.4", lw=0.8, ls="none", marker="v")
+    error.plot([2, 4], [-1, -1], color="0.4", lw=0.8, ls="none", marker="^")
+    error.set_xlim(0.05, 5)
+    error.set_ylim(-2.5, 2.5)
+    error.set_xlabel("frequency / f-3dB")
+    error.set_ylabel("deviation from the prototype (dB)")
+    error.set_title("against the prototype, with the row limits")
+    for axis in (magnitude, error):
+        axis.grid(True, which="both", lw=0.3)
+        axis.axvline(1, color="0.6", lw=0.6, ls=":")
+    error.legend(loc="lower left", fontsize=8)
+    save(figure, args.plot)
+    report(args, "shape", CORNERS, "none, nominal devices", lines)
 
 
 # -----------------------------------------------------------------------------
@@ -251,6 +309,7 @@ def thd(args, cells):
 # -----------------------------------------------------------------------------
 SUBCOMMANDS = {
     "response": (response, "response_corners.png", "channel response at the four corners, default code"),
+    "shape":    (shape, "shape_corners.png", "passband and shape against the prototype, chosen code at each corner"),
     "codes":    (codes, "f3db_codes.png", "f-3dB against code at each corner"),
     "offset":   (offset, "offset_tt.png", "output offset of the mismatch samples at tt"),
     "thd":      (thd, "thd_spectrum.png", "output spectrum of the 200 kHz tone at tt"),

@@ -316,3 +316,22 @@ value at every corner, so Rz*C at the chosen code moves by 3.5 % while the delay
 33 % (4.81 to 6.38 ns), mostly in the follower at its fixed bias. A lead biased from a fixed
 current carries the capacitor corner and tracks worse. The leads were not taken into the
 cells. The follower delay's spread over the corners must be cut where it arises.
+
+## 34. Larger OTA pair raised the passband peak
+
+With the OTA pair and its triode degeneration at twice the area and the same W/L, the f-3dB
+spread at tt fell from 0.637 % to 0.431 %, but the passband peak at tt rose from 0.17 to
+0.49 dB on the capacitors fitted for the smaller pair (the spread record's first attempt).
+The pair's gate capacitance sits on the integrating nodes Z1 and Z2 and its source junctions
+on TA and TB, so the fitted capacitors no longer matched. The tail copies were grown first,
+and the pair was taken once the capacitors were refitted with it in place.
+
+## 35. f-3dB spread moved with the capacitor fit
+
+The OTA tail copies at four times the area gave an f-3dB spread of 0.483 % at tt on the
+capacitors of the delay-cut attempt, and 0.590 % on the refitted capacitors of the 24 and 16
+unit section, over the same 40 seeds (`signoff sim signoff/bbf.toml ac --corner tt --samples
+40`). The refit lowered the passband peak at tt from 0.17 to 0.03 dB, and the f-3dB of a
+flatter response moves further for the same Q error between the sections. A spread figure is
+only good for the capacitors that it was run with, so every spread change is run again after
+the refit.
