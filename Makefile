@@ -23,13 +23,20 @@ main: deps
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-# sign-off, whole, on every configuration
+# sign-off, whole, on every configuration. The configurations run side by
+# side, each into its own log, and the logs are printed in order.
 signoff:
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
-	@status=0; for config in $(CONFIGS); do \
-	    echo "== signoff run $$config"; \
-	    signoff run $$config || status=1; \
+	@mkdir -p build/logs
+	@runs=""; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    signoff run $$config > build/logs/signoff_$$name.log 2>&1 & runs="$$runs $$!:$$config"; \
+	done; \
+	status=0; for run in $$runs; do \
+	    config=$${run#*:}; name=$$(basename $$config .toml); \
+	    wait $${run%%:*} || status=1; \
+	    echo "== signoff run $$config"; cat build/logs/signoff_$$name.log; \
 	done; exit $$status
 
 check: test layout rules signoff

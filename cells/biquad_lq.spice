@@ -11,7 +11,7 @@ XCV2  VRL  VSS cap_cmim w=57.68u l=57.68u
 
 * first integrator
 XA    IN  Z1 HP IN F2  VRL IT1 IC1 VDD VSS zc_cfta
-XC1A  Z1  VSS cap_cmim w=50.03u l=50.03u                ; 2 units, 7.6 pF, fitted on the channel
+XC1A  Z1  VSS cap_cmim w=50.03u l=50.03u                ; 2 units, 7.5 pF, fitted on the channel
 XC1B  Z1  VSS cap_cmim w=50.03u l=50.03u
 
 * second integrator

@@ -17,7 +17,7 @@ The channel is built as shown below.
              VREF   IBIAS  CODE[4:0]
                |      |       |
                |   +--+-------+-------------------------------------+
-               |   | bias_dac: IT1..IT4 = 0.714 uA x (32 + code),     |
+               |   | bias_dac: IT1..IT4 = 0.816 uA x (27 + code),     |
                |   |           IC1..IC4 = 7.5, 7.5, 5, 5 uA (fixed)   |
                |   +----+--------------------+------------------------+
   mixer        |        | IT1,2 IC1,2        | IT3,4 IC3,4
@@ -25,7 +25,7 @@ The channel is built as shown below.
   5k || 5p --->+-->| biquad_lq        |->| biquad_hq        |------> next stage
                    | Q = 0.54         |  | Q = 1.31, drawn  |        (200 ohm + 1 pF)
                    | 2 x zc_cfta      |  | 2 x zc_cfta      |
-                   | C1 4.6p C2 50.4p |  | C1 22.8p C2 18.2p|
+                   | C1 7.5p C2 45.8p |  | C1 26.3p C2 17.6p|
                    +------------------+  +------------------+
    zc_cfta = cf (regulated common-gate current follower, inverting)
            + bota (NMOS pair OTA with balanced mirrored outputs)
@@ -48,51 +48,53 @@ The default code is 12.
 
 ## 3. Results
 
-The figures below come from the transistor schematics of cf, bota, bias_dac and biquad_lq
-with wire loads set from the extraction, and from the extracted layout of biquad_hq (C only),
-in the runs `signoff sim signoff/bbf.toml ac trim codes thd idle loop powerup --corner
-tt,slow,fast,cold --samples 0` and `signoff sim signoff/bbf.toml idle --corner
-tt,slow,fast,cold --samples 40` on the circuits committed with this table. `signoff run
-signoff/bbf.toml` runs the same benches, and its tables land in `build/signoff/bbf/spec/`;
-the f-3dB spread comes from that run.
-The model rows come from the bench `model` of the same runs, whose model is built from block
-runs at each corner. The datasheet in `doc/datasheet.md` gives every corner.
+The figures below come from `signoff run signoff/bbf.toml` on the cells of commit 1777b09 (run folder
+build/signoff/bbf), with the transistor schematics of cf, bota, bias_dac and biquad_lq
+carrying wire loads set from the extraction, and the extracted layout of biquad_hq
+(capacitance only). The model rows come from the bench `model` of the same run, whose model
+is built from block runs at each corner. The datasheet in `doc/datasheet.md` gives every
+corner.
 
 The summary below gives the worst corner of each row.
 
 | Row | Bench | Limit | Result | Worst at |
 | --- | --- | --- | --- | --- |
-| -3 dB frequency, default code 12 | `ac` | 1.8 to 2.2 MHz | 2.128 MHz | tt |
-| -3 dB frequency, chosen code | `trim` | 1.84 to 2.16 MHz | 1.985 to 2.046 MHz | fast (code 0), cold |
-| Passband gain at 100 kHz | `trim` | +-0.5 dB | -0.033 dB | tt |
-| Attenuation at 8 MHz, section extracted | `trim` | at least 35 dB | 45.5 dB | fast |
-| Largest code step | `codes` | at most 3 % | 2.63 % | slow |
-| THD at 200 kHz, 20 uA peak | `thd` | at most 1 % | 0.60 % | fast |
-| Output offset, mean +- 3 sigma of 40 samples | `idle` | +-2.5 uA | -1.88 to +1.79 uA | tt |
-| Output offset at slow, fast, cold (project row) | `idle` | +-2.5 uA | -2.03 to +2.03 uA | fast |
-| Output offset, nominal devices (project row) | `idle` | +-0.3 uA | +0.10 uA | fast |
-| f-3dB spread, sigma over mean, 40 samples | `ac` | at most 2 % | 0.95 % | tt |
-| Supply current | `idle` | at most 2.4 mA | 1.531 mA | tt |
-| Follower loop phase margin, mixer 5 and 20 pF | `loop` | at least 45 deg | 49.9 deg | fast |
-| Power-up settling | `powerup` | at most 20 us | 5.98 us | cold |
-| Passband peak (project row) | `ac` | at most 0.5 dB | 0.042 dB | slow |
-| Shape at 2 x f-3dB against the prototype (project row) | `trim` | +-1 dB | +1.12 dB, missed | fast |
-| Shape at 4 x f-3dB against the prototype (project row) | `trim` | +-1 dB | -1.48 to +1.72 dB, missed | slow, fast |
-| Tone after power-up (project row) | `powerup` | +-0.5 dB | -0.047 dB | slow |
-| Output after power-up against the operating point (project row) | `powerup` | +-0.1 uA | 2e-6 uA | cold |
-| Supply after power-up against the operating point (project row) | `powerup` | +-5 % | 0.0003 % | tt |
-| Model against transistors, f-3dB at code 12 | `model` | +-3 % | +1.49 to +2.02 % | slow, cold |
-| Model passband gain at 100 kHz (project row) | `model` | +-0.5 dB | -0.048 dB | slow |
-| Dynamic range (stretch, model) | `model` | at least 60 dB | 55.2 to 57.0 dB, missed | slow |
+| -3 dB frequency, default code 12 | `ac` | 1.8 to 2.2 MHz | 1.997 MHz | tt |
+| -3 dB frequency, chosen code | `trim` | 1.84 to 2.16 MHz | 1.991 to 2.006 MHz | fast (code 2), slow (code 27) |
+| Passband gain at 100 kHz | `trim` | +-0.5 dB | -0.013 dB | tt |
+| Attenuation at 8 MHz, section extracted | `trim` | at least 35 dB | 47.2 dB | cold |
+| Largest code step | `codes` | at most 3 % | 2.79 % | cold |
+| f-3dB at code 0 and at code 31 (project rows) | `codes` | at most 1.90 MHz, at least 2.10 MHz | 1.886 MHz, 2.108 MHz | fast, slow |
+| THD at 200 kHz, 20 uA peak | `thd` | at most 1 % | 0.9998 % | fast |
+| Output offset, mean +- 3 sigma of 40 samples | `idle` | +-2.5 uA | -1.41 to +0.96 uA | tt |
+| Output offset at slow, fast, cold (project row) | `idle` | +-2.5 uA | -1.53 to +1.10 uA | fast |
+| Output offset, nominal devices (project row) | `idle` | +-0.3 uA | -0.182 uA | cold |
+| f-3dB spread, sigma over mean, 40 samples | `ac` | at most 2 % | 0.43 % | tt |
+| f-3dB spread for I/Q match (project row) | `ac` | at most 0.5 % | 0.43 % | tt |
+| Supply current | `idle` | at most 2.4 mA | 1.517 mA | tt |
+| Follower loop phase margin, mixer 5 and 20 pF | `loop` | at least 45 deg | 54.3 deg | fast |
+| Power-up settling | `powerup` | at most 20 us | 5.90 us | slow |
+| Passband peak (project row) | `ac` | at most 0.5 dB | 0.309 dB | fast |
+| Passband against the prototype, 0.1 to 0.9 x f-3dB (project row) | `trim` | +-0.5 dB | 0.480 dB | slow |
+| Shape at 2 x f-3dB against the prototype (project row) | `trim` | +-1 dB | 0.928 dB | cold |
+| Shape at 4 x f-3dB against the prototype (project row) | `trim` | +-1 dB | -1.36 dB, missed | slow |
+| Highest response from 2 x f-3dB to 100 MHz, code 31 (project row) | `codes` | at most -20 dB | -23.5 dB | cold |
+| Tone after power-up (project row) | `powerup` | +-0.5 dB | -0.023 dB | slow |
+| Output after power-up against the operating point (project row) | `powerup` | +-0.1 uA | below 0.0001 uA | every corner |
+| Supply after power-up against the operating point (project row) | `powerup` | +-5 % | 0.0003 % | fast |
+| Model against transistors, f-3dB at code 12 | `model` | +-3 % | +0.15 to +1.06 % | slow |
+| Model passband gain at 100 kHz (project row) | `model` | +-0.5 dB | -0.025 dB | slow |
+| Dynamic range (stretch, model) | `model` | at least 60 dB | 55.8 to 57.2 dB, missed | slow |
 
-The drawn section alone (`signoff run signoff/biquad_hq.toml`, extracted) passes DRC and LVS
-and gives a passband gain of 0.011 to 0.026 dB over the four corners (row section_gain),
-on 0.525 mm2. The two shape rows are missed because the excess delay of the followers and
-OTAs moves with the corner (the model's analysis is in the datasheet), and they stand on the
-pending list with their figures. The crossing runs are tabled in `doc/crossings.md`. The
-dynamic-range row is a stretch goal and gates nothing. Between two channels, mismatch gives a
-gain difference of 0.21 dB and a phase difference of 2.6 deg (1 sigma) at 1.9 MHz
-(`tools/iq_match.py`, tt, 40 seeds).
+The run ended SIGNOFF OPEN: the 4 x shape row misses at slow and stands on the pending list
+with five recorded techniques, because the integrator delay still moves over the corners
+more than one set of capacitors can follow. The THD row is met at fast with no margin. The
+drawn section alone (`signoff run signoff/biquad_hq.toml`, extracted) ends SIGNOFF PASS,
+with a passband gain of 0.013 to 0.029 dB over the four corners (row section_gain) on
+0.689 mm2. The crossing runs are tabled in `doc/crossings.md`. The dynamic-range row is a
+stretch goal and gates nothing. Between two channels, mismatch gives a gain difference of
+0.11 dB and a phase difference of 0.94 deg (1 sigma) at 1.9 MHz (`tools/iq_match.py`, tt,
+40 seeds).
 
 ## 4. Use
 
@@ -108,7 +110,8 @@ list `signoff/pending`.
 | `make blocks` | block records of `benches/block/` at one corner (`CORNER=slow`) |
 | `make layout` | the Magic layout of biquad_hq into `build/layout/`, and its LVS schematic into `build/lvs/` |
 | `make rules` | LU.b and wide-line spacing measured on the built layout (`tools/layout_rules.py`) |
-| `make plots SECTION=NETLIST` | I/Q match, datasheet curves, the model report and the model's shape analysis on the extracted section (`signoff extract signoff/biquad_hq.toml --to DIR` gives the netlist) |
+| `make extract` | the layout and its extracted netlist into `build/extract/` |
+| `make plots` | I/Q match, datasheet curves, the model report and the model's shape analysis on the extracted section of `make extract` (`SECTION=NETLIST` names another) |
 
 `make check` is the test command that CI runs (`.ci/run`).
 

@@ -37,9 +37,9 @@ follower, so both mirror devices keep their drain room over the signal swing, an
 lead capacitor across each output's 3.8 kohm degeneration puts a zero on the mirror's input
 pole. An error amplifier compares F with VREF and drives the common-gate
 gate, which keeps F within a fraction of a millivolt of VREF. The input impedance of the
-input follower (45 uA) is 67 ohm at 100 kHz and rises as an inductance to 1.15 kohm at 2 MHz
-(the model's block runs at tt, `doc/model.md`), because XCCOMP sets the error amplifier's
-crossover for a stable loop with a 20 pF mixer. The follower bias is set by place: 45 uA for
+input follower (45 uA) rises as an inductance to 1.18 kohm at 2 MHz (the model's block runs
+at tt, `doc/model.md`), because XCCOMP sets the error amplifier's crossover for a stable
+loop with a 20 pF mixer. The follower bias is set by place: 45 uA for
 both followers of the first section and 30 uA in the second section.
 
 The OTA is an NMOS pair with split tails and two triode devices between its sources,
@@ -48,8 +48,10 @@ the delay of its mirrors. A 0.61 pF capacitor across the degeneration resistor o
 copy and a 0.31 pF capacitor across that of each NMOS output copy place a zero on the pole
 of the diode that feeds the copy, and leave the DC ratio untouched. A 3.1 pF capacitor across
 the triode degeneration (TA to TB) takes out the delay of the pair's diode nodes, with a zero
-that follows 1/gm over the code and the corner. Its gm is 251 uS at a
-tail of 62.5 uA, and gm follows the tail current with an exponent of 0.68.
+that follows 1/gm over the code and the corner. The pair and its triode are drawn at twice
+the area of the first release, and the tail copies at four times, for the f-3dB spread. The
+OTA's gm is 256 uS at the default code at tt, and gm follows the tail current with an
+exponent of 0.67.
 
 The bias DAC mirrors IBIAS into 27 fixed units plus binary units of 1 to 16 switched by
 the code, and copies the sum to the four OTA bias pins through a 16/7 PMOS mirror:
@@ -90,85 +92,100 @@ from VDD/2 through 1 kohm, and each code pin is driven through 1 kohm.
 ## 5. Electrical characteristics
 
 The table below gives each row at every corner with its limit and its margin at the worst
-corner, from the runs `signoff sim signoff/bbf.toml ac trim codes thd idle loop powerup
---corner tt,slow,fast,cold --samples 0` and `signoff sim signoff/bbf.toml idle --corner
-tt,slow,fast,cold --samples 40`, with the Q = 1.31 section extracted. `signoff run
-signoff/bbf.toml` runs the same benches, and the f-3dB spread comes from that run. The trim
-search chose codes 9, 23, 0 and 12 at tt, slow, fast and cold, so fast sits at the bottom
-code with 2.046 MHz. Blank cells are corners where the row is not judged.
+corner, from `signoff run signoff/bbf.toml` on the cells of commit 1777b09 (run folder build/signoff/bbf,
+tables in its spec/ folder), with the Q = 1.31 section extracted and the other blocks as
+schematics. The trim search chose codes 12, 27, 2 and 17 at tt, slow, fast and cold. The
+mismatch rows draw the same 40 seeds at each corner. Blank cells are corners where the row
+is not judged.
 
 | Row | Limit | tt | slow | fast | cold | Margin |
 | --- | --- | --- | --- | --- | --- | --- |
-| f-3dB, default code (MHz) | 1.8 to 2.2 | 2.128 | | | | 0.072 |
-| f-3dB, chosen code (MHz) | 1.84 to 2.16 | 2.011 | 2.006 | 2.046 | 1.985 | 0.114 |
-| Gain at 100 kHz (dB) | +-0.5 | -0.033 | -0.032 | -0.032 | -0.032 | 0.467 |
-| Attenuation at 8 MHz (dB) | at least 35 | 47.6 | 49.5 | 45.5 | 47.4 | 10.5 |
-| Largest code step (%) | at most 3 | 2.56 | 2.63 | 2.62 | 2.60 | 0.37 |
-| THD at 200 kHz, 20 uA peak (%) | at most 1 | 0.221 | 0.171 | 0.600 | 0.197 | 0.40 |
-| Offset, mean - 3 sigma and + 3 sigma (uA) | +-2.5 | -1.88, +1.79 | -1.73, +1.58 | -2.03, +2.03 | -1.88, +1.67 | 0.47 |
-| Offset, nominal devices (uA) | +-0.3 | +0.047 | +0.002 | +0.102 | -0.021 | 0.198 |
-| f-3dB spread, sigma over mean, 40 samples | at most 0.02 | 0.0095 | | | | 0.0105 |
-| Supply current (mA) | at most 2.4 | 1.531 | | | | 0.869 |
-| Follower loop phase margin, mixer 5 and 20 pF (deg) | at least 45 | 56.8 | 61.2 | 49.9 | 57.7 | 4.9 |
-| Power-up settling (us) | at most 20 | 5.77 | 5.97 | 5.64 | 5.98 | 14.0 |
-| Passband peak (dB) | at most 0.5 | 0.026 | 0.042 | 0.016 | 0.029 | 0.458 |
-| Shape at 2 x f-3dB against the prototype (dB) | +-1 | 0.80 | 0.28 | 1.12 | 1.03 | -0.12, missed |
-| Shape at 4 x f-3dB against the prototype (dB) | +-1 | 0.29 | -1.48 | 1.72 | 1.09 | -0.72, missed |
-| Tone after power-up (dB) | +-0.5 | -0.030 | -0.047 | -0.020 | -0.033 | 0.453 |
-| Output after power-up against the operating point (uA) | +-0.1 | 0.000 | 0.000 | 0.000 | 0.000 | 0.100 |
-| Supply after power-up (%) | +-5 | -0.0003 | 0.0002 | -0.0002 | 0.0002 | 5.0 |
-| Model against transistors, f-3dB at the default code (%) | +-3 | +1.80 | +2.02 | +1.49 | +2.02 | 0.98 |
-| Model passband gain at 100 kHz (dB) | +-0.5 | -0.031 | -0.048 | -0.021 | -0.034 | 0.452 |
-| Dynamic range from the model (dB), stretch | at least 60 | 55.75 | 55.18 | 56.98 | 56.51 | -4.82, missed |
+| f-3dB, default code (MHz) | 1.8 to 2.2 | 1.9970 |  |  |  | 0.1970 |
+| f-3dB, chosen code (MHz) | 1.84 to 2.16 | 1.9970 | 2.0057 | 1.9910 | 1.9981 | 0.1510 |
+| Gain at 100 kHz, chosen code (dB) | +-0.5 | -0.013 | -0.013 | -0.012 | -0.012 | 0.487 |
+| Attenuation at 8 MHz, chosen code (dB) | at least 35 | 48.6 | 49.4 | 47.7 | 47.2 | 12.2 |
+| Largest code step (%) | at most 3 | 2.71 | 2.72 | 2.74 | 2.79 | 0.21 |
+| f-3dB at code 0 (MHz) | at most 1.90 | 1.516 | 1.204 | 1.886 | 1.402 | 0.014 |
+| f-3dB at code 31 (MHz) | at least 2.10 | 2.666 | 2.108 | 3.332 | 2.421 | 0.008 |
+| THD at 200 kHz, 20 uA peak (%) | at most 1 | 0.1856 | 0.1188 | 0.9998 | 0.1319 | 0.0002 |
+| Offset, mean - 3 sigma and + 3 sigma (uA) | +-2.5 | -1.41, +0.96 | -1.30, +0.85 | -1.53, +1.10 | -1.43, +0.88 | 0.97 |
+| Offset, nominal devices (uA) | +-0.3 | -0.128 | -0.141 | -0.111 | -0.182 | 0.118 |
+| f-3dB spread, sigma over mean, 40 samples | at most 0.02 | 0.0043 |  |  |  | 0.0157 |
+| f-3dB spread for I/Q match, sigma over mean, 40 samples | at most 0.005 | 0.00427 |  |  |  | 0.00073 |
+| Supply current (mA) | at most 2.4 | 1.517 |  |  |  | 0.883 |
+| Follower loop phase margin, mixer 5 and 20 pF (deg) | at least 45 | 59.5 | 62.9 | 54.3 | 60.4 | 9.3 |
+| Power-up settling (us) | at most 20 | 5.73 | 5.90 | 5.62 | 5.84 | 14.10 |
+| Passband peak, default code (dB) | at most 0.5 | 0.017 | 0.018 | 0.309 | 0.013 | 0.191 |
+| Passband against the prototype, 0.1 to 0.9 x f-3dB (dB) | +-0.5 | 0.393 | 0.480 | 0.370 | -0.323 | 0.020 |
+| Shape at 2 x f-3dB against the prototype (dB) | +-1 | 0.090 | -0.555 | 0.672 | 0.928 | 0.072 |
+| Shape at 4 x f-3dB against the prototype (dB) | +-1 | -0.415 | -1.360 | 0.655 | 0.970 | -0.360, missed |
+| Highest response from 2 x f-3dB to 100 MHz, code 31 (dB) | at most -20 | -24.82 | -24.77 | -25.03 | -23.54 | 3.54 |
+| Tone after power-up (dB) | +-0.5 | -0.014 | -0.023 | -0.009 | -0.016 | 0.477 |
+| Output after power-up against the operating point (uA) | +-0.1 | -0.0000 | -0.0000 | -0.0000 | 0.0000 | 0.1000 |
+| Supply after power-up (%) | +-5 | 0.0000 | -0.0001 | -0.0003 | 0.0001 | 4.9997 |
+| Model against transistors, f-3dB at the default code (%) | +-3 | 0.57 | 1.06 | 0.15 | 0.80 | 1.94 |
+| Model passband gain at 100 kHz (dB) | +-0.5 | -0.016 | -0.025 | -0.011 | -0.019 | 0.475 |
+| Dynamic range from the model (dB), stretch | at least 60 | 56.23 | 55.82 | 57.18 | 57.17 | -4.18, missed |
 
-The offset at slow, fast and cold, the nominal offset, the shape rows, the passband peak, the
-model's gain and the three power-up rows are project rows. The mismatch is drawn at each corner
-with the same 40 seeds. The offset breakdown by block and device group is kept in
+The offset at slow, fast and cold, the nominal offset, the spread for I/Q match, the passband
+and shape rows, the reach and stop-band rows at the code ends, the model's gain and the three
+power-up rows are project rows. The offset breakdown by block and device group is kept in
 `doc/offset_breakdown.txt`, with the command that made it. The model rows come from the bench
-`model` of the same runs (section 8).
+`model` of the same run (section 8).
 
-Two shape rows are missed, and so is the stretch row. The response also droops by 0.9 dB at
-half its f-3dB at tt, which no row holds (section 6). Each has its reason in section 13.
+The run ended SIGNOFF OPEN. The shape at 4 times f-3dB misses at slow and stands on the
+pending list as out of reach, with five records of different techniques (section 13), and
+the stretch row is missed. Every other row is met. The THD at fast, code 2, is met with no
+margin to spare (0.9998 %), because the OTA pair drawn at twice the area for the f-3dB
+spread moved its third-order cancellation (section 13).
 
 Of the planted faults, the exchanged C1 and C2 of the Q = 1.31 section move f-3dB at the
-default code to 1.71 MHz (row f3db_default), the textbook capacitors in the Q = 0.54 section
-give 3.1 to 4.1 dB of passband peak (row passband_peak), and an OTA whose PMOS copy to XP is
-drawn at 0.9 of its load raises the model's passband gain to 0.858 dB at tt (row model_gain,
-`signoff sim signoff/bbf.toml model --corner tt` on a patched copy).
+default code to 1.438 MHz (row f3db_default), the OTA's pair lead left out raises the passband
+peak to 1.33 dB at fast (row passband_peak), and an OTA whose PMOS copy to XP is drawn at 0.9
+of its load raises the model's passband gain to 0.873 dB at fast (row model_gain). All three
+were caught in the same run.
 
 ## 6. Curves
 
 Every curve below comes from the extracted Q = 1.31 section with the other blocks as
-schematics, at the default code 12 unless it says otherwise. The plots and the figures behind
-them were made by `make plots SECTION=NETLIST` (`tools/curves.py`, `tools/iq_match.py` and
-`tools/model_report.py`), with the netlist of `signoff extract signoff/biquad_hq.toml`. The
-figures of each plot are kept in `doc/curves.txt`.
+schematics, on commit 1777b09. The plots and the figures behind them were made by `make
+plots` (`tools/curves.py`, `tools/iq_match.py`, `tools/model_report.py` and
+`tools/model_shape.py`) with the netlist of `make extract`, and the figures of each plot are
+kept in `doc/curves.txt`.
 
-The response at the four corners is drawn against the fourth-order Butterworth prototype at
-the tt f-3dB. At code 12 the f-3dB is 2.127, 1.681, 2.647 and 1.985 MHz at tt, slow, fast and
-cold. The passband falls 0.93 dB below the prototype at half the f-3dB and rises 0.35 dB
-above it at 0.9 times the f-3dB at tt, because the excess delay of the blocks that the
-capacitor fit takes out near f-3dB acts at other frequencies too.
+The response at the four corners at the default code 12 is drawn against the fourth-order
+Butterworth prototype at the tt f-3dB. At code 12 the f-3dB is 1.997, 1.586, 2.486 and
+1.833 MHz at tt, slow, fast and cold, which the code search brings to 2 MHz at each corner.
 
-![Response at the four corners, tools/curves.py response](response_corners.png)
+![Response at the four corners, code 12, tools/curves.py response](response_corners.png)
 
-The f-3dB against the code spans 1.64 to 2.81 MHz at tt, 1.30 to 2.22 MHz at slow, 2.05 to
-3.49 MHz at fast and 1.53 to 2.62 MHz at cold, with a largest step of 2.63 %.
+The shape rows are read at the code chosen at each corner, against each response's own
+f-3dB. The left view is the passband on a 1 dB scale against the prototype (dashed), and the
+right view is the deviation from the prototype with the limits of the passband row (0.1 to
+0.9 times f-3dB) and of the shape rows (marks at 2 and 4 times). The passband stays within
+0.48 dB of the prototype at every corner, 0.3 dB below it near half f-3dB and up to 0.48 dB
+above it near 0.8 times f-3dB at slow. Above f-3dB the corners spread, from -1.36 dB at slow
+to +0.97 dB at cold at 4 times f-3dB.
+
+![Passband and shape against the prototype at the chosen codes, tools/curves.py shape](shape_corners.png)
+
+The f-3dB against the code spans 1.516 to 2.666 MHz at tt, 1.204 to 2.108 MHz at slow,
+1.886 to 3.332 MHz at fast and 1.402 to 2.421 MHz at cold, with a largest step of 2.79 %
+(bench `codes` of the sign-off run), so every corner keeps codes on both sides of 2 MHz.
 
 ![f-3dB against code at each corner, tools/curves.py codes](f3db_codes.png)
 
-The output offset of 40 mismatch samples at tt has a mean of -0.042 uA and 3 sigma of
-1.83 uA.
+The output offset of 40 mismatch samples at tt has a mean of -0.224 uA and 3 sigma of
+1.19 uA.
 
 ![Offset histogram at tt, tools/curves.py offset](offset_tt.png)
 
-The output spectrum of a 200 kHz tone of 20 uA peak at tt gives a THD of 0.187 %, with the
-second harmonic at -56.4 dBc and the third at -59.3 dBc.
+The output spectrum of a 200 kHz tone of 20 uA peak at tt gives a THD of 0.186 %, with the
+second harmonic at -56.4 dBc and the third at -59.5 dBc.
 
 ![THD spectrum at 200 kHz, tools/curves.py thd](thd_spectrum.png)
 
-The output noise density comes from the model at tt (section 8). The OTAs dominate, with the
-input follower next.
+The output noise density comes from the model at tt (section 8).
 
 ![Output noise density at tt, tools/model_report.py](noise_tt.png)
 
@@ -177,22 +194,23 @@ The layout of the drawn section is in section 9.
 ## 7. I/Q match
 
 The I and Q channels are two instances of one cell, driven by one code, and differ by
-mismatch alone. The figures below come from `python3 tools/iq_match.py` at tt and code 12,
-with 40 mismatch seeds, and are kept in `doc/iq_match.md`. The difference between two
-independent channels has sqrt(2) times the sigma of one.
+mismatch alone. The figures below come from `python3 tools/iq_match.py --section-netlist
+build/extract/biquad_hq.spice` at tt and code 12, with 40 mismatch seeds and the Q = 1.31
+section extracted, and are kept in `doc/iq_match.md`. The difference between two independent
+channels has sqrt(2) times the sigma of one.
 
 | Frequency | Gain difference, sigma | Phase difference, sigma |
 | --- | --- | --- |
-| 0.1 MHz | 0.018 dB | 0.12 deg |
-| 0.5 MHz | 0.039 dB | 0.49 deg |
-| 1.0 MHz | 0.096 dB | 0.82 deg |
-| 1.5 MHz | 0.142 dB | 1.68 deg |
-| 1.9 MHz | 0.207 dB | 2.63 deg |
+| 0.1 MHz | 0.021 dB | 0.05 deg |
+| 0.5 MHz | 0.023 dB | 0.21 deg |
+| 1.0 MHz | 0.043 dB | 0.39 deg |
+| 1.5 MHz | 0.070 dB | 0.77 deg |
+| 1.9 MHz | 0.114 dB | 0.94 deg |
 
-Both are largest at the band edge, where the f-3dB spread of 0.95 % turns into phase. A pair
-1 sigma apart in gain and phase at once rejects the image by 31.8 dB there, and a pair
-3 sigma apart by 22.2 dB. The mixers, the LO paths and the stages after the filter add their
-own mismatch.
+Both are largest at the band edge, where the f-3dB spread of 0.43 % turns into phase. A pair
+1 sigma apart in gain and phase at once rejects the image by 39.6 dB at 1.9 MHz, and a pair
+3 sigma apart by 30.0 dB, against 31.8 and 22.2 dB in the first release. The mixers, the LO
+paths and the stages after the filter add their own mismatch.
 
 ## 8. Channel model
 
@@ -219,75 +237,84 @@ below comes from `python3 tools/model_report.py` (the same code outside sign-off
 
 | Corner | f-3dB, model (MHz) | f-3dB, transistors (MHz) | Error (%) | Gain, model / transistors (dB) | Noise, model / transistor .noise (nA rms) | Dynamic range (dB) |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 2.1654 | 2.1271 | +1.80 | -0.031 / -0.029 | 23.06 / 23.28 | 55.75 |
-| slow | 1.7150 | 1.6810 | +2.02 | -0.048 / -0.045 | 24.63 / 24.50 | 55.18 |
-| fast | 2.6862 | 2.6468 | +1.49 | -0.021 / -0.020 | 20.03 / 20.40 | 56.98 |
-| cold | 2.0250 | 1.9848 | +2.02 | -0.034 / -0.032 | 21.14 / 21.16 | 56.51 |
+| tt | 2.0085 | 1.9970 | +0.57 | -0.016 / -0.013 | 21.82 / 22.17 | 56.23 |
+| slow | 1.6031 | 1.5862 | +1.06 | -0.025 / -0.021 | 22.87 / 22.86 | 55.82 |
+| fast | 2.4893 | 2.4855 | +0.15 | -0.011 / -0.008 | 19.58 / 20.13 | 57.18 |
+| cold | 1.8474 | 1.8328 | +0.80 | -0.019 / -0.015 | 19.59 / 19.70 | 57.17 |
 
 The transistor noise is a `.noise` run of the whole channel in the bench fixture, without KLU
 and with the fixture's own resistors noiseless, made by the same report.
 
-The model reads 1.5 to 2.0 % high against the extracted section. Its blocks are the
-schematics, and the extraction adds wiring inside the followers and OTAs that their estimates
-carry only to ground, which lowers the extracted channel's f-3dB by 2.3 to 2.7 % against the
-schematic one (section 9). The model's offset of +0.11 uA
-mean and 1.77 uA 3 sigma at tt compares with -0.04 uA and 1.83 uA from 40 transistor samples.
+The model reads 0.15 to 1.06 % high against the channel with the extracted section, inside
+the 1 % aimed for at three corners. That error has two parts of opposite sign. Against the
+channel in which every block is its schematic (`python3 tools/response.py --corner CORNER`:
+2.0187, 1.6106, 2.5032 and 1.8616 MHz at tt, slow, fast and cold), the model reads 0.5 to
+0.8 % low, which is the model's own error. The extracted section lowers the transistor
+channel's f-3dB by a further 0.7 to 1.5 % against that schematic channel (section 9). The
+model carries the extraction's capacitors and couplings on the section's own nets, but its
+blocks are the schematics, so it leaves out the wiring inside the followers and OTAs beyond
+their estimates, and that part reads as a positive error. The model's offset of -0.125 uA
+mean and 1.80 uA 3 sigma at tt compares with -0.22 uA and 1.19 uA from 40 transistor
+samples.
 
-The dynamic range of 55.2 to 57.0 dB misses the stretch row's 60 dB. The OTAs' input pairs
+The dynamic range of 55.8 to 57.2 dB misses the stretch row's 60 dB. The OTAs' input pairs
 and triode degeneration give the largest part, and their noise current grows with gm. A lower
-gm with smaller capacitors would lower it, at a larger swing on Z, which the THD row limits
-(0.60 % at fast). The input follower is next, through its error amplifier's voltage noise,
-which the mixer's 5 kohm turns into current. Each rppd resistor gives its full thermal noise
-in `.noise` (ratio 1.000 at every corner, checked by the bench).
+gm with smaller capacitors would lower it, at a larger swing on Z, which the THD row limits.
+The input follower is next, through its error amplifier's voltage noise, which the mixer's
+5 kohm turns into current. Each rppd resistor gives its full thermal noise in `.noise`
+(ratio 1.000 at every corner, checked by the bench).
 
-The model also shows where the shape rows are lost (`python3 tools/model_shape.py`, kept in
-`doc/model_shape.md`). Tuned to 2 MHz by its OTA gm, it spreads the shape at 4 times f-3dB from
--1.73 dB at slow to +3.63 dB at fast, wider than the transistors' -1.48 to +1.72 dB but in the
-same order. With the follower fitted at tt put into the slow model, that figure moves by
-1.7 dB, and with the OTA's dynamics of tt by 1.4 dB, while the capacitors of tt move it by
-0.2 dB. The excess delay of the followers and OTAs moves with the corner. A least-squares
-search over the capacitors of both sections at tt still leaves 1.7 dB between the model and
-the prototype at tt, and 4.4 dB at slow.
+The model also shows where the 4 x shape row is lost (`python3 tools/model_shape.py`, kept
+in `doc/model_shape.md`). With the follower fitted at tt put into the slow model, the shape
+at 4 times f-3dB moves by 1.2 dB and at cold by 0.9 dB, while the OTA of tt moves it by
+0.1 and 0.5 dB and the capacitors of tt by 0.1 dB. With the best capacitors at tt, the model
+spreads that figure from -1.22 dB at slow to +1.26 dB at cold, 2.5 dB against the
+transistors' 2.3 dB. The follower's delay, which moves with the corner at a fixed bias, sets
+the spread.
 
 ## 9. The drawn Q = 1.31 section
 
 `layout/biquad_hq.tcl` draws the section in Magic from the kit's device generators
 (`make layout`). The OTA input pairs, the PMOS load and copy groups, the NMOS mirror groups
 and the follower's three-way mirror are common-centroid, with dummies at the ends of matched
-rows. C1 and C2 are interleaved by column in one array of equal units, with a dummy column at
-each side and a substrate ring round it. The figures below come from `signoff run
-signoff/biquad_hq.toml` and from `make rules` (`tools/layout_rules.py`) on the built GDS.
+rows. The OTA's lead capacitors sit in the rows beside the mirrors that they serve, and its
+pair lead alternates in direction so that TA and TB carry equal bottom plates. C1 and C2 are
+interleaved by column in one array of equal units, four rows high, mirrored about its middle
+with a dummy column at each side and a substrate ring round it. The figures below come from
+`signoff run signoff/biquad_hq.toml` on the cells of commit 1777b09 and from `make rules`
+(`tools/layout_rules.py`) on the same GDS.
 
 | Figure | Value |
 | --- | --- |
-| Area | 0.525 mm2 |
+| Outline | 1571 by 439 um, 0.689 mm2 |
 | DRC, LVS, PEX | pass |
-| Passband gain of the section alone at 100 kHz, four corners | 0.011 to 0.026 dB |
-| Largest distance of an N+ area outside a well to a substrate tie (LU.b, 20 um) | 14.28 um |
+| Passband gain of the section alone at 100 kHz, four corners | 0.013 to 0.029 dB |
+| Largest distance of an N+ area outside a well to a substrate tie (LU.b, 20 um) | 16.53 um |
 | Smallest space beside a wide line on Metal5 over a run above 10 um (0.6 um) | 2.00 um |
 | Wide lines on Metal1 to Metal4 and TopMetal2 | none |
 
-The inner nets run on their own tracks to a trunk at each cell's edge and carry 60 to 220 fF
-of wiring each (`python3 tools/wire_loads.py` on the extracted netlist), 5 to 20 times the
-first estimates. The schematic cells now carry those extracted values. Measured against the
-rule text, the kit's own deck was found to miss a space between two wide Metal1 lines and an
-N+ strip that reaches beyond 20 um of a tie at one end only; `tools/layout_rules.py`
-measures both.
+The estimated wire loads of the cell files are set from this extraction (`python3
+tools/wire_loads.py build/extract/biquad_hq.spice` for the blocks' inner nets, and the sum
+of the extracted wiring of Z1, Z2, IN, F2 and VRL for the section's own estimates). Measured
+against the rule text, the kit's own deck was found to miss a space between two wide Metal1
+lines and an N+ strip that reaches beyond 20 um of a tie at one end only;
+`tools/layout_rules.py` measures both.
 
 The drawn section is held against its schematic (with the wire estimates) in the whole
-channel at code 12. The extracted figures come from `tools/curves.py response`, the schematic
-ones from `python3 tools/response.py --corner CORNER`.
+channel at code 12. The extracted figures come from `tools/curves.py response`, the
+schematic ones from `python3 tools/response.py --corner CORNER`, both on commit 1777b09.
 
 | Corner | f-3dB, schematic (MHz) | f-3dB, extracted (MHz) | 8 MHz attenuation, schematic / extracted (dB) | Shape at 4 x f-3dB, schematic / extracted (dB) |
 | --- | --- | --- | --- | --- |
-| tt | 2.1770 | 2.1271 | 46.3 / 45.7 | -2.13 / -0.26 |
-| slow | 1.7273 | 1.6810 | 56.8 / 55.4 | -1.71 / +0.23 |
-| fast | 2.6974 | 2.6468 | 37.0 / 36.9 | -2.84 / -1.08 |
-| cold | 2.0401 | 1.9848 | 48.1 / 47.4 | -0.84 / +1.09 |
+| tt | 2.0187 | 1.9970 | 48.9 / 48.6 | -1.09 / -0.42 |
+| slow | 1.6106 | 1.5862 | 57.4 / 56.5 | -1.21 / -0.48 |
+| fast | 2.5032 | 2.4855 | 41.0 / 41.0 | -1.35 / -0.66 |
+| cold | 1.8616 | 1.8328 | 50.0 / 49.9 | +0.70 / +1.28 |
 
-The extracted section is 2.3 to 2.7 % lower in f-3dB, because the extraction adds couplings
-between the section's nets (313 fF at tt, the model bench's hq_coupling_ff) and wiring inside
-the blocks that the estimates carry only to ground.
+The extracted section is 0.7 to 1.5 % lower in f-3dB, because the extraction adds couplings
+between the section's nets and wiring inside the blocks that the estimates carry only to
+ground. The capacitors are fitted with the extracted section in place, so the schematic
+channel reads its shape about 0.7 dB lower at 4 times f-3dB.
 
 ![Layout of biquad_hq, drawn by tools/layout_png.py from build/layout/biquad_hq.gds](biquad_hq_layout.png)
 
@@ -326,23 +353,29 @@ follower, before its mirror was enlarged: NMOS mirror 0.30 to 0.39 uA, PMOS sour
 the project, so they name no command here.
 
 The figures of today's cells are fitted at every corner by the model's block runs and kept
-in the block parameters of `doc/model.md`. At tt the input follower (45 uA) has a current gain
-of 0.99922 and an input impedance of 67 ohm at 100 kHz and 1151 ohm at 2 MHz, and the OTA has
-252.8 uS at 31.43 uA with an exponent of 0.675 and an output pole at 20.5 MHz.
+in the block parameters of `doc/model.md`. At tt and code 12 the input follower (45 uA) has a current gain
+of 0.99897, a delay of 2.58 ns with a pole at 7.0 MHz in its fit, and an input impedance of
+1176 ohm at 2 MHz, and the OTA has 256.0 uS with an exponent of 0.670, a delay of 3.65 ns
+and a pole at 7.1 MHz in its fit. The delay record gives the sum tau + 1/wp of each block
+in its place.
 
-The block records above were made on the cells of the first release, before the offset
-and crossing work, and are kept as they were run. A fit of each section alone on its complex
-response follows the phase of the loop delay, and the capacitors set from it left the
-channel's transition band 3.4 dB short of the prototype at 2 and 4 times f-3dB. The
-capacitors are now fitted on the magnitude of the whole channel, from 0.5 to 4 times f-3dB,
-with the extracted Q = 1.31 section in place (`python3 tools/channel_fit.py
---section-netlist EXTRACTED --evaluations 8`, tt, default code). C1 and C2 of that section
-share one MIM unit of 27.49 um in an array of 20 and 16 units.
+The block records above were made on the cells of the first release, before the offset,
+crossing and delay work, and are kept as they were run. The integrator delay of today's
+cells at every corner, against that of the first release, is kept in `doc/delays.md`
+(`python3 tools/delays.py --record doc/delays.md`, schematic runs at code 12).
 
-| Section | C1 | C2 | MIM ratio sqrt(C1/C2) |
-| --- | --- | --- | --- |
-| biquad_lq | 4.6 pF | 50.4 pF | 0.302 |
-| biquad_hq | 22.8 pF | 18.2 pF | 1.118 |
+The capacitors are fitted on the magnitude of the whole channel from 0.1 to 4 times f-3dB,
+with the extracted Q = 1.31 section in place, over tt, slow, fast and cold at their chosen
+codes and the two crossed passive cases at a weight of 0.3 (`tools/channel_fit.py`, run
+folder build/fit8, then a small step recorded in the fourth attempt of the spread records).
+C1 and C2 of the Q = 1.31 section share one MIM unit of 27.00 um in one array of 24 and 16
+units, so its ratio is set by the unit count. The ratios moved toward C1/C2 = Q^2 from those
+of the first release, which relied on the delay to raise both sections' Q.
+
+| Section | C1 | C2 | C1/C2 | Q^2 | First release C1/C2 |
+| --- | --- | --- | --- | --- | --- |
+| biquad_lq | 2 units of 50.03 um, 7.5 pF | 6 units of 71.28 um, 45.8 pF | 0.164 | 0.293 | 0.091 |
+| biquad_hq | 24 units of 27.00 um, 26.3 pF | 16 units of 27.00 um, 17.6 pF | 1.50 | 1.707 | 1.25 |
 
 ## 11. What the port changed
 
@@ -355,7 +388,7 @@ current followers. The port changed the following, each for the reason given.
 | Regulated common-gate follower with a PMOS common-gate device | one follower must hold a low input impedance and a stable loop both at the mixer and inside the biquad, and an NMOS stack does not fit in VDD/2 at 3.0 V and -20 C |
 | Inverting follower with the OTA outputs exchanged | one mirror less in the signal path; the DC gain stays +1 |
 | Triode-degenerated OTA pair | linearity at 105 mV swing and a gm that follows the tail current |
-| Lead capacitors across the mirrors' degeneration and the pair's triode degeneration, cascode gates of the follower's mirror on a source follower | the offset budget sets long, degenerated mirrors, whose poles gave each integrator about 13 ns of delay; delay raises Q in proportion to frequency, so capacitors set against it hold the shape near f0 only. The leads cut it to 4 to 7 ns at the same device areas |
+| Lead capacitors across the mirrors' degeneration and the pair's triode degeneration, cascode gates of the follower's mirror on a source follower | the offset budget sets long, degenerated mirrors, whose poles gave each integrator about 13 ns of delay; delay raises Q in proportion to frequency, so capacitors set against it hold the shape near f0 only. The leads cut it to 5.5 and 6.5 ns at tt, and to 4.4 to 7.3 ns over the corners (`doc/delays.md`) |
 | Capacitors fitted on the channel's magnitude response over the corners | the delay left, with the extracted wiring, still raises both sections' Q |
 | 5-bit tail-current DAC | process, supply and temperature move f0 by -20 to +27 % |
 | Local VREF filter of 10 kohm and 10 pF in each section | an 8 MHz signal on a shared VREF would reach every OTA |
@@ -364,39 +397,57 @@ current followers. The port changed the following, each for the reason given.
 
 Each block's shortest bench was run once at the crossings below, outside CI, by `python3
 tools/crossings.py all` on the schematic cells with nominal devices. The table gives the
-worst figure of each case, and `doc/crossings.md` holds every figure with its command.
+worst figure of each case, and `doc/crossings.md` holds every figure with its command. The
+schematic cells read about 0.7 dB lower at 4 times f-3dB than the extracted section at tt
+(-1.09 against -0.42 dB), so the shape figures of this table are on the low side.
 
 | Case | Condition | Worst figure | Held to | Met |
 | --- | --- | --- | --- | --- |
-| headroom | slow and cold at code 31 | 92 mV of Vds - Vdsat on the DAC cascode XMPC0 at slow, 125 mV elsewhere | 100 mV aim | no |
-| fast_hot | ff MOS, best-case passives, 3.0 V, 85 C | chosen code 5, 2.012 MHz, 50.4 dB at 8 MHz | trimmed rows | yes |
-| passives | ss MOS with best-case passives, ff MOS with worst-case | 1.981 to 1.996 MHz after trim | trimmed rows | yes |
-| mixer_cap | mixer of 2 and 20 pF | 2.213 MHz at tt, default code, 20 pF; 49.3 deg of loop margin at fast | f3db_default (5 pF), cf_loop_pm | no (f-3dB) |
+| headroom | slow and cold at code 31 | 127 mV of Vds - Vdsat on the DAC cascode XMPC0 at slow | 100 mV aim | yes |
+| fast_hot | ff MOS, best-case passives, 3.0 V, 85 C | chosen code 8, 2.006 MHz, 51.1 dB at 8 MHz; passband 0.94 dB above the prototype, -3.09 dB at 4 x f-3dB | trimmed and shape rows | no (shape) |
+| passives | ss MOS with best-case passives, ff MOS with worst-case | 1.998 and 2.004 MHz after trim; ss_bcs passband 0.93 dB, -1.08 dB at 2 x and -3.32 dB at 4 x f-3dB; ff_wcs meets every row | trimmed and shape rows | no (shape, ss_bcs) |
+| mixer_cap | mixer of 2 and 20 pF | 2.088 MHz at tt, default code, 20 pF; 52.5 deg of loop margin at fast; -6.32 dB at 4 x f-3dB at tt with 20 pF | f3db_default, cf_loop_pm, shape rows | no (shape) |
 | iout_window | IOUT returned to VREF +- 0.25 V | offset shift within 0.006 uA, f-3dB unchanged | offset_systematic | yes |
-| tones | 20 uA at 8 and 16 MHz | output shift -0.067 uA at fast, input device at 18.8 uA or more | 0.5 uA aim, class A | yes |
-| overload | 40 uA at 200 kHz, then removed | back within 1 uA in 0.344 us | printed | yes |
-| bias_loss | IBIAS absent, or CODE4 open, then restored | Z1 and Z2 of both sections at a rail; back in 5.0 us | defined state, powerup | no (state) |
+| tones | 20 uA at 8 and 16 MHz | output shift within 0.019 uA, input device at 25.2 uA or more | 0.5 uA aim, class A | yes |
+| overload | 40 uA at 200 kHz, then removed | back within 1 uA in 0.273 us | printed | yes |
+| bias_loss | IBIAS absent, or CODE4 open, then restored | Z1 and Z2 of the sections at a rail; back in 6.8 us | defined state, powerup | no (state) |
+
+The shape misses at the crossings have the cause of the 4 x row (section 13): the integrator
+delay is longest against 1/w0 at 85 C. With a 20 pF mixer the input follower's impedance,
+which rises as an inductance above f-3dB, shares the signal current with the mixer
+capacitance, which adds attenuation above f-3dB.
 
 ## 13. Open items
 
-Every row not met stands in `signoff/pending`, which CI prints.
+Every row not met, and every part of the specification not built, stands in
+`signoff/pending`, which CI prints.
 
 | Item | Figure | Reason |
 | --- | --- | --- |
-| Shape at 2 x f-3dB | 0.28 to 1.12 dB | excess delay of the followers and OTAs moves with the corner (section 8); three fits and the model analysis recorded |
-| Shape at 4 x f-3dB | -1.48 to +1.72 dB | the same |
-| Passband droop, no row | 0.93 dB at half f-3dB, tt | the same delay, taken out by the fit near f-3dB only |
-| Dynamic range, stretch | 55.2 to 57.0 dB | OTA noise current grows with gm; the swing on Z is limited by THD |
-| IBIAS absent | Z at VSS, 5 us recovery | the followers' error amplifiers lose their bias |
-| DAC cascode at slow, code 31 | 92 mV of Vds - Vdsat | against 100 mV aimed for; it stays saturated |
-| Mixer of 20 pF at the default code | 2.213 MHz at tt | the chosen code takes it back |
+| Shape at 4 x f-3dB | -1.36 dB at slow (tt -0.42, fast +0.66, cold +0.97) | the integrator delay moves from 4.8 ns at cold to 6.4 ns at slow, mostly in the follower at its fixed bias, and one set of capacitors cannot follow it |
+| Dynamic range, stretch | 55.8 to 57.2 dB | OTA noise current grows with gm; the swing on Z is limited by THD |
+| IBIAS absent | Z at a rail, 6.8 us recovery | the followers' error amplifiers lose their bias |
+| ff MOS with best-case passives at 85 C and 3.0 V | passband 0.94 dB, -3.09 dB at 4 x f-3dB (schematic) | the integrator delay is longest against 1/w0 at 85 C |
+| ss MOS with best-case passives at 85 C | passband 0.93 dB, -1.08 and -3.32 dB at 2 and 4 x f-3dB (schematic) | the same |
+| Mixer of 20 pF | -6.32 dB at 4 x f-3dB at tt (schematic) | the input follower's impedance rises as an inductance above f-3dB |
+| On-chip f0 tuning loop | not built | a later release, with design review R15 to R19 |
 
-The two shape rows carry their three attempt records and the model's shape record (in
-`doc/records/` and `doc/model_shape.md`), so they are printed as unmet and may stand at a
-release. The shape rows need the followers' and OTAs' excess delay about three times lower. Their
-mirrors are long because the offset budget sets their area, and offset comes first in this
-receiver, so that step is left to a release that revisits the offset budget.
+The 4 x shape row carries five records of different techniques (in `doc/records/`: a fit of
+each section, a channel fit on the schematic and on the extracted section, the delay cut at
+its source with a refit over the corners, and a triode lead that follows 1/gm) and the
+model's shape record (`doc/model_shape.md`), so it is printed as unmet and may stand at a
+release. The delay cut brought the passband and the 2 x shape inside their rows at every
+corner, and left the 4 x figure spread over 2.33 dB from slow to cold against the 2 dB that
+the row allows. The triode lead follows the OTA's 1/gm, but the code search sets gm/C to one
+value at every corner, so it cannot follow the follower's delay. The follower's delay spread
+over the corners must be cut where it arises, in its mirror and its fixed bias.
 
-A release run (`signoff run signoff/bbf.toml --release`, on a clean clone of this release's
-configuration) ended SIGNOFF OPEN with 19 of 21 spec items and every fault caught, because the
-two shape rows still count as open, so this release is not signed off.
+The THD row is met at fast with no margin (0.9998 % at code 2). The OTA pair drawn at twice
+the area for the f-3dB spread moved the width ratio at which the triode degeneration cancels
+the pair's HD3. A narrower triode (27 um) brought the THD at fast to 0.86 %, but raised the
+f-3dB spread to 0.53 %, so it was not taken (failure notes). A triode width between the two
+is the next step.
+
+`signoff run signoff/bbf.toml` on this release ends SIGNOFF OPEN, with the 4 x shape row
+alone open among the rows, and `signoff run signoff/biquad_hq.toml` ends SIGNOFF PASS. Only
+SIGNOFF PASS is signed off, so this release is not signed off.

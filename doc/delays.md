@@ -54,10 +54,10 @@ The table gives each place at corner tt.
 
 | place | cf tau (ns) | cf pole (MHz) | cf (ns) | XP tau (ns) | XP pole (MHz) | XP (ns) | XN tau (ns) | XN pole (MHz) | XN (ns) | integrator (ns) | gm (uS) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| lq1 | 2.01 | none | 2.02 | 3.03 | none | 3.05 | 3.04 | none | 3.06 | 5.08 | 255.5 |
-| lq2 | 2.01 | none | 2.02 | 3.03 | none | 3.05 | 3.04 | none | 3.06 | 5.08 | 255.5 |
-| hq1 | 2.98 | none | 3.00 | 3.03 | none | 3.05 | 3.04 | none | 3.06 | 6.05 | 255.5 |
-| hq2 | 2.98 | none | 3.00 | 3.03 | none | 3.05 | 3.04 | none | 3.06 | 6.05 | 255.5 |
+| lq1 | 2.01 | none | 2.02 | 3.49 | none | 3.50 | 3.50 | none | 3.52 | 5.53 | 256.0 |
+| lq2 | 2.01 | none | 2.02 | 3.49 | none | 3.50 | 3.50 | none | 3.52 | 5.53 | 256.0 |
+| hq1 | 2.98 | none | 3.00 | 3.49 | none | 3.50 | 3.50 | none | 3.52 | 6.51 | 256.0 |
+| hq2 | 2.98 | none | 3.00 | 3.49 | none | 3.50 | 3.50 | none | 3.52 | 6.51 | 256.0 |
 
 ## 6. this release, slow
 
@@ -65,10 +65,10 @@ The table gives each place at corner slow.
 
 | place | cf tau (ns) | cf pole (MHz) | cf (ns) | XP tau (ns) | XP pole (MHz) | XP (ns) | XN tau (ns) | XN pole (MHz) | XN (ns) | integrator (ns) | gm (uS) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| lq1 | 2.18 | none | 2.20 | 3.51 | none | 3.52 | 3.54 | none | 3.55 | 5.73 | 226.8 |
-| lq2 | 2.18 | none | 2.20 | 3.51 | none | 3.52 | 3.54 | none | 3.55 | 5.73 | 226.8 |
-| hq1 | 3.32 | none | 3.33 | 3.51 | none | 3.52 | 3.54 | none | 3.55 | 6.87 | 226.8 |
-| hq2 | 3.32 | none | 3.33 | 3.51 | none | 3.52 | 3.54 | none | 3.55 | 6.87 | 226.8 |
+| lq1 | 2.18 | none | 2.20 | 3.93 | none | 3.95 | 3.98 | none | 3.99 | 6.17 | 226.5 |
+| lq2 | 2.18 | none | 2.20 | 3.93 | none | 3.95 | 3.98 | none | 3.99 | 6.17 | 226.5 |
+| hq1 | 3.32 | none | 3.33 | 3.93 | none | 3.95 | 3.98 | none | 3.99 | 7.31 | 226.5 |
+| hq2 | 3.32 | none | 3.33 | 3.93 | none | 3.95 | 3.98 | none | 3.99 | 7.31 | 226.5 |
 
 ## 7. this release, fast
 
@@ -76,10 +76,10 @@ The table gives each place at corner fast.
 
 | place | cf tau (ns) | cf pole (MHz) | cf (ns) | XP tau (ns) | XP pole (MHz) | XP (ns) | XN tau (ns) | XN pole (MHz) | XN (ns) | integrator (ns) | gm (uS) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| lq1 | 1.98 | none | 1.99 | 2.73 | none | 2.74 | 2.72 | none | 2.74 | 4.74 | 279.5 |
-| lq2 | 1.98 | none | 2.00 | 2.73 | none | 2.74 | 2.72 | none | 2.74 | 4.74 | 279.5 |
-| hq1 | 2.83 | none | 2.84 | 2.73 | none | 2.74 | 2.72 | none | 2.74 | 5.58 | 279.5 |
-| hq2 | 2.83 | none | 2.84 | 2.73 | none | 2.74 | 2.72 | none | 2.74 | 5.58 | 279.5 |
+| lq1 | 1.98 | none | 1.99 | 3.21 | none | 3.23 | 3.22 | none | 3.23 | 5.22 | 281.3 |
+| lq2 | 1.98 | none | 2.00 | 3.21 | none | 3.23 | 3.22 | none | 3.23 | 5.23 | 281.3 |
+| hq1 | 2.83 | none | 2.84 | 3.21 | none | 3.23 | 3.22 | none | 3.23 | 6.07 | 281.3 |
+| hq2 | 2.83 | none | 2.84 | 3.21 | none | 3.23 | 3.22 | none | 3.23 | 6.07 | 281.3 |
 
 ## 8. this release, cold
 
@@ -87,7 +87,7 @@ The table gives each place at corner cold.
 
 | place | cf tau (ns) | cf pole (MHz) | cf (ns) | XP tau (ns) | XP pole (MHz) | XP (ns) | XN tau (ns) | XN pole (MHz) | XN (ns) | integrator (ns) | gm (uS) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| lq1 | 1.43 | none | 1.44 | 2.54 | none | 2.56 | 2.54 | none | 2.55 | 4.00 | 269.9 |
-| lq2 | 1.43 | none | 1.44 | 2.54 | none | 2.56 | 2.54 | none | 2.55 | 4.00 | 269.9 |
-| hq1 | 2.35 | none | 2.37 | 2.54 | none | 2.56 | 2.54 | none | 2.55 | 4.93 | 269.9 |
-| hq2 | 2.35 | none | 2.37 | 2.54 | none | 2.56 | 2.54 | none | 2.55 | 4.93 | 269.9 |
+| lq1 | 1.43 | none | 1.44 | 2.97 | none | 2.98 | 2.97 | none | 2.98 | 4.43 | 269.8 |
+| lq2 | 1.43 | none | 1.44 | 2.97 | none | 2.98 | 2.97 | none | 2.98 | 4.42 | 269.8 |
+| hq1 | 2.35 | none | 2.37 | 2.97 | none | 2.98 | 2.97 | none | 2.98 | 5.35 | 269.8 |
+| hq2 | 2.35 | none | 2.37 | 2.97 | none | 2.98 | 2.97 | none | 2.98 | 5.35 | 269.8 |

@@ -335,3 +335,17 @@ unit section, over the same 40 seeds (`signoff sim signoff/bbf.toml ac --corner 
 flatter response moves further for the same Q error between the sections. A spread figure is
 only good for the capacitors that it was run with, so every spread change is run again after
 the refit.
+
+## 36. Longer OTA pair lost its third-order cancellation
+
+The OTA pair and triode at twice the area (90.4/1.41 and 31/1.41 um) met the f-3dB spread,
+but the sign-off run read a THD of 0.9998 % at fast, code 2, against 0.774 % before, which
+leaves the row no margin. The pair's HD3 is cancelled by the triode degeneration at one W
+ratio, and that ratio moves with the length: the block deck `bota_thd.sp` at fast gave HD3
+0.144 % at L = 1 um and 0.197 % at L = 1.41 um with the same ratio. A trial with XM3 and
+XM4 at 27 um (HD3 0.069 % at fast, gm -5.8 % at tt, gm exponent unchanged at 0.672), the
+pair lead scaled with the triode's resistance lowered the THD at fast to 0.860 % at code 3
+(build/t14_tf). With the capacitors then refitted (build/fit9, build/t15_CORNER), the
+smaller triode raised the f-3dB spread to 0.530 % (build/t15_ac) and the slow corner's shape
+at 4 times f-3dB to -1.49 dB. It was not taken. A triode width between the two, with
+its own spread run, is the next step.

@@ -39,3 +39,24 @@ misses at slow and the passband misses at tt and slow by up to 0.15 dB. What is 
 delay's spread over the corners (6.87 ns at slow against 4.93 ns at cold in the Q = 1.31
 section), which one set of capacitors cannot follow: the 4x figure spans 2.3 dB from slow to
 cold, against the 2 dB that the row allows.
+
+## Refit on 24 and 16 units
+
+A further fit with the same cases at the chosen codes (`tools/channel_fit.py ... --out
+build/fit5`) still left the passband 0.51 dB above the prototype at slow and a ripple of
+-0.27 dB at 0.4 times and +0.39 dB at 0.8 times f-3dB at tt, because the tie holds the
+Q = 1.31 section's ratio at its unit count. C2 of that section went up to 16 units (four
+rows of units), and the fit was run with cold weighted 1 and 1.6 (build/fit6, build/fit7).
+The two fits trade the passband at slow against the 2 x shape at cold, and the 4 x figure at
+slow against that at cold:
+
+| Fit | Passband at slow (dB) | Shape at 2 x, cold (dB) | Shape at 4 x, slow (dB) | Shape at 4 x, cold (dB) |
+| --- | --- | --- | --- | --- |
+| build/fit6, cold weight 1 | 0.460 | 1.061 | -1.478 | 0.942 |
+| build/fit7, cold weight 1.6 | 0.525 | 0.891 | -1.791 | 0.628 |
+
+With the larger OTA pair of the spread record's fourth attempt, the capacitors were fitted
+again (build/fit8) and set between the two, which meets the passband and the 2 x rows at
+every corner. The 4 x figure on those cells reads -1.366, +0.966, -0.421 and +0.648 dB at
+slow, cold, tt and fast (trim bench, build/t12_CORNER): 2.33 dB from slow to cold, which one
+set of capacitors cannot bring inside the row's 2 dB.
