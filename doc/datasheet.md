@@ -362,7 +362,19 @@ in its place.
 The block records above were made on the cells of the first release, before the offset,
 crossing and delay work, and are kept as they were run. The integrator delay of today's
 cells at every corner, against that of the first release, is kept in `doc/delays.md`
-(`python3 tools/delays.py --record doc/delays.md`, schematic runs at code 12).
+(`python3 tools/delays.py --record doc/delays.md`, schematic runs at code 12), and the
+first integrator of each section reads as below.
+
+| Integrator delay, tau + 1/wp (ns) | tt | slow | fast | cold |
+| --- | --- | --- | --- | --- |
+| Q = 0.54 section, first release | 12.90 | 14.73 | 11.51 | 12.76 |
+| Q = 0.54 section, this release | 5.53 | 6.17 | 5.22 | 4.43 |
+| Q = 1.31 section, first release | 13.98 | 15.96 | 12.49 | 13.81 |
+| Q = 1.31 section, this release | 6.51 | 7.31 | 6.07 | 5.35 |
+
+The lead capacitors took the delay down to 5.1 and 6.1 ns at tt (shape record, fourth
+attempt). The OTA pair and tail copies drawn larger for the f-3dB spread added about 0.4 ns,
+so the 5 ns aimed for at tt is not reached.
 
 The capacitors are fitted on the magnitude of the whole channel from 0.1 to 4 times f-3dB,
 with the extracted Q = 1.31 section in place, over tt, slow, fast and cold at their chosen
