@@ -436,7 +436,7 @@ Every row not met, and every part of the specification not built, stands in
 
 | Item | Figure | Reason |
 | --- | --- | --- |
-| Shape at 4 x f-3dB | -1.36 dB at slow (tt -0.42, fast +0.66, cold +0.97) | the integrator delay of the Q = 1.31 section moves from 5.4 ns at cold to 7.3 ns at slow, mostly in the follower at its fixed bias, and one set of capacitors cannot follow it |
+| Shape at 4 x f-3dB | -1.36 dB at slow (tt -0.42, fast +0.66, cold +0.97) | the integrator delay of the Q = 1.31 section moves from 5.4 ns at cold to 7.3 ns at slow at code 12, half of it in the follower, whose fixed bias does not follow the chosen code as the OTA does, and one set of capacitors cannot follow it |
 | Dynamic range, stretch | 55.8 to 57.2 dB | OTA noise current grows with gm; the swing on Z is limited by THD |
 | IBIAS absent | Z at a rail, 6.8 us recovery | the followers' error amplifiers lose their bias |
 | ff MOS with best-case passives at 85 C and 3.0 V | passband 0.94 dB, -3.09 dB at 4 x f-3dB (schematic) | the integrator delay is longest against 1/w0 at 85 C |
