@@ -57,8 +57,8 @@ GROUPS = [
     ("cf rest",                "cf",        None),
     ("dac it outputs",         "bias_dac",  ["XMP1", "XMQ1", "XMP2", "XMQ2", "XMP3", "XMQ3", "XMP4", "XMQ4"]),
     ("dac rest",               "bias_dac",  None),
-    ("integrating caps lq",    "biquad_lq", ["XC1A", "XC1B", "XC2A", "XC2B", "XC2C", "XC2D", "XC2E", "XC2F"]),
-    ("integrating caps hq",    "biquad_hq", [f"XC1U{k}" for k in range(24)] + [f"XC2U{k}" for k in range(16)]),
+    ("integrating caps lq",    "biquad_lq", None),
+    ("integrating caps hq",    "biquad_hq", None),
     ("vref filters",           "biquad_lq", ["XRV", "XCV1", "XCV2"]),
     ("vref filters",           "biquad_hq", ["XRV", "XCV1", "XCV2"]),
 ]
