@@ -55,36 +55,36 @@ carrying wire loads set from the extraction, and the extracted layout of biquad_
 is built from block runs at each corner. The datasheet in `doc/datasheet.md` gives every
 corner.
 
-The summary below gives the worst corner of each row.
+The summary below gives the worst corner of each row, all from that run.
 
-| Row | Bench | Limit | Result | Worst at |
-| --- | --- | --- | --- | --- |
-| -3 dB frequency, default code 12 | `ac` | 1.8 to 2.2 MHz | 1.997 MHz | tt |
-| -3 dB frequency, chosen code | `trim` | 1.84 to 2.16 MHz | 1.991 to 2.006 MHz | fast (code 2), slow (code 27) |
-| Passband gain at 100 kHz | `trim` | +-0.5 dB | -0.013 dB | tt |
-| Attenuation at 8 MHz, section extracted | `trim` | at least 35 dB | 47.2 dB | cold |
-| Largest code step | `codes` | at most 3 % | 2.79 % | cold |
-| f-3dB at code 0 and at code 31 (project rows) | `codes` | at most 1.90 MHz, at least 2.10 MHz | 1.886 MHz, 2.108 MHz | fast, slow |
-| THD at 200 kHz, 20 uA peak | `thd` | at most 1 % | 0.9998 % | fast |
-| Output offset, mean +- 3 sigma of 40 samples | `idle` | +-2.5 uA | -1.41 to +0.96 uA | tt |
-| Output offset at slow, fast, cold (project row) | `idle` | +-2.5 uA | -1.53 to +1.10 uA | fast |
-| Output offset, nominal devices (project row) | `idle` | +-0.3 uA | -0.182 uA | cold |
-| f-3dB spread, sigma over mean, 40 samples | `ac` | at most 2 % | 0.43 % | tt |
-| f-3dB spread for I/Q match (project row) | `ac` | at most 0.5 % | 0.43 % | tt |
-| Supply current | `idle` | at most 2.4 mA | 1.517 mA | tt |
-| Follower loop phase margin, mixer 5 and 20 pF | `loop` | at least 45 deg | 54.3 deg | fast |
-| Power-up settling | `powerup` | at most 20 us | 5.90 us | slow |
-| Passband peak (project row) | `ac` | at most 0.5 dB | 0.309 dB | fast |
-| Passband against the prototype, 0.1 to 0.9 x f-3dB (project row) | `trim` | +-0.5 dB | 0.480 dB | slow |
-| Shape at 2 x f-3dB against the prototype (project row) | `trim` | +-1 dB | 0.928 dB | cold |
-| Shape at 4 x f-3dB against the prototype (project row) | `trim` | +-1 dB | -1.36 dB, missed | slow |
-| Highest response from 2 x f-3dB to 100 MHz, code 31 (project row) | `codes` | at most -20 dB | -23.5 dB | cold |
-| Tone after power-up (project row) | `powerup` | +-0.5 dB | -0.023 dB | slow |
-| Output after power-up against the operating point (project row) | `powerup` | +-0.1 uA | below 0.0001 uA | every corner |
-| Supply after power-up against the operating point (project row) | `powerup` | +-5 % | 0.0003 % | fast |
-| Model against transistors, f-3dB at code 12 | `model` | +-3 % | +0.15 to +1.06 % | slow |
-| Model passband gain at 100 kHz (project row) | `model` | +-0.5 dB | -0.025 dB | slow |
-| Dynamic range (stretch, model) | `model` | at least 60 dB | 55.8 to 57.2 dB, missed | slow |
+| Row | Bench | From | Limit | Result | Worst at |
+| --- | --- | --- | --- | --- | --- |
+| -3 dB frequency, default code 12 | `ac` | transistors, Q = 1.31 section extracted | 1.8 to 2.2 MHz | 1.997 MHz | tt |
+| -3 dB frequency, chosen code | `trim` | transistors, Q = 1.31 section extracted | 1.84 to 2.16 MHz | 1.991 to 2.006 MHz | fast (code 2), slow (code 27) |
+| Passband gain at 100 kHz | `trim` | transistors, Q = 1.31 section extracted | +-0.5 dB | -0.013 dB | tt |
+| Attenuation at 8 MHz, section extracted | `trim` | transistors, Q = 1.31 section extracted | at least 35 dB | 47.2 dB | cold |
+| Largest code step | `codes` | transistors, Q = 1.31 section extracted | at most 3 % | 2.79 % | cold |
+| f-3dB at code 0 and at code 31 (project rows) | `codes` | transistors, Q = 1.31 section extracted | at most 1.90 MHz, at least 2.10 MHz | 1.886 MHz, 2.108 MHz | fast, slow |
+| THD at 200 kHz, 20 uA peak | `thd` | transistors, Q = 1.31 section extracted | at most 1 % | 0.9998 % | fast |
+| Output offset, mean +- 3 sigma of 40 samples | `idle` | transistors, Q = 1.31 section extracted | +-2.5 uA | -1.41 to +0.96 uA | tt |
+| Output offset at slow, fast, cold (project row) | `idle` | transistors, Q = 1.31 section extracted | +-2.5 uA | -1.53 to +1.10 uA | fast |
+| Output offset, nominal devices (project row) | `idle` | transistors, Q = 1.31 section extracted | +-0.3 uA | -0.182 uA | cold |
+| f-3dB spread, sigma over mean, 40 samples | `ac` | transistors, Q = 1.31 section extracted | at most 2 % | 0.43 % | tt |
+| f-3dB spread for I/Q match (project row) | `ac` | transistors, Q = 1.31 section extracted | at most 0.5 % | 0.43 % | tt |
+| Supply current | `idle` | transistors, Q = 1.31 section extracted | at most 2.4 mA | 1.517 mA | tt |
+| Follower loop phase margin, mixer 5 and 20 pF | `loop` | transistors, Q = 1.31 section extracted | at least 45 deg | 54.3 deg | fast |
+| Power-up settling | `powerup` | transistors, Q = 1.31 section extracted | at most 20 us | 5.90 us | slow |
+| Passband peak (project row) | `ac` | transistors, Q = 1.31 section extracted | at most 0.5 dB | 0.309 dB | fast |
+| Passband against the prototype, 0.1 to 0.9 x f-3dB (project row) | `trim` | transistors, Q = 1.31 section extracted | +-0.5 dB | 0.480 dB | slow |
+| Shape at 2 x f-3dB against the prototype (project row) | `trim` | transistors, Q = 1.31 section extracted | +-1 dB | 0.928 dB | cold |
+| Shape at 4 x f-3dB against the prototype (project row) | `trim` | transistors, Q = 1.31 section extracted | +-1 dB | -1.36 dB, missed | slow |
+| Highest response from 2 x f-3dB to 100 MHz, code 31 (project row) | `codes` | transistors, Q = 1.31 section extracted | at most -20 dB | -23.5 dB | cold |
+| Tone after power-up (project row) | `powerup` | transistors, Q = 1.31 section extracted | +-0.5 dB | -0.023 dB | slow |
+| Output after power-up against the operating point (project row) | `powerup` | transistors, Q = 1.31 section extracted | +-0.1 uA | below 0.0001 uA | every corner |
+| Supply after power-up against the operating point (project row) | `powerup` | transistors, Q = 1.31 section extracted | +-5 % | 0.0003 % | fast |
+| Model against transistors, f-3dB at code 12 | `model` | model against transistors, section extracted | +-3 % | +0.15 to +1.06 % | slow |
+| Model passband gain at 100 kHz (project row) | `model` | model | +-0.5 dB | -0.025 dB | slow |
+| Dynamic range (stretch, model) | `model` | model | at least 60 dB | 55.8 to 57.2 dB, missed | slow |
 
 The run ended SIGNOFF OPEN: the 4 x shape row misses at slow and stands on the pending list
 with five recorded techniques, because the integrator delay still moves over the corners
