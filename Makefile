@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER  ?= tt
 
-.PHONY: all deps main test signoff check blocks pending layout rules clean
+.PHONY: all deps main test signoff check blocks pending layout rules logic flow clean
 
 all: main
 
@@ -49,6 +49,14 @@ blocks:
 
 pending:
 	@cat signoff/pending
+
+# tuning logic: self-checking bench and reset test in Icarus, then the stock flow
+logic:
+	$(PYTHON) benches/logic.py
+	$(PYTHON) benches/logic_reset.py
+
+flow:
+	$(PYTHON) benches/flow.py
 
 # Magic layout of the Q = 1.31 section, into build/layout. Its LVS schematic
 # is the cell files less their estimated wire loads, which LVS refuses.

@@ -38,6 +38,15 @@ def kit_models():
     return models
 
 
+def standard_cells():
+    """The kit's 1.2 V standard-cell netlist, on the LV models of the corner header."""
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise SimulationError("PDK_ROOT is not set")
+    path = pathlib.Path(pdk_root) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    return f".include {require_file(path, 'standard-cell netlist')}"
+
+
 def spiceinit(folder):
     models = kit_models()
     lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
@@ -109,11 +118,13 @@ def corner_header(name, mismatch=False, seed=1, at=None):
     return [
         f"* corner {name}",
         f".lib {lib}/cornerMOShv.lib mos_{corner['process']}{suffix}",
+        f".lib {lib}/cornerMOSlv.lib mos_{corner['process']}{suffix}",
         f".lib {lib}/cornerRES.lib {res}{suffix}",
         f".lib {lib}/cornerCAP.lib {cap}{suffix}",
         f".option seed={seed}",
         f".temp {corner['temp']}",
         f".param vdd={corner['vdd']}",
+        *(f".param {key}={value}" for key, value in corner.get("params", {}).items()),
     ]
 
 

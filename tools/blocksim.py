@@ -32,7 +32,7 @@ def main():
         shutil.rmtree(out)
 
     text = deck.read_text().replace("$ROOT", str(sim.ROOT)).splitlines()
-    body = sim.corner_header(args.corner, args.mismatch, args.seed) + text[1:]
+    body = sim.corner_header(args.corner, args.mismatch, args.seed) + [sim.standard_cells()] + text[1:]
     log = sim.run_deck(out, "run", text[0], [line for line in body if line.strip().lower() != ".end"])
     sys.stdout.write(log)
 
