@@ -36,15 +36,19 @@ def responses(run, codes, name="ac"):
             "reset",
             SWEEP,
             "let mag = db(i(vload))",
-            f"wrdata {name}_code{code} mag",
+            "let hr = real(i(vload))",
+            "let hi = imag(i(vload))",
+            f"wrdata {name}_code{code} mag hr hi",
         ]
     control.append(".endc")
     body = fixture(run, codes[0], "IMIX vrefs iin dc 0 ac 1", ".param rmix = 5k") + control
     sim.run_deck(run.folder, name, f"bbf {name} response", body)
     result = {}
     for code in codes:
-        table = measure.read_table(run.folder / f"{name}_code{code}", 2)
+        table = measure.read_table(run.folder / f"{name}_code{code}", 6)
         result[code] = measure.response_figures(table[:, 0], table[:, 1])
+        result[code]["freq"] = table[:, 0]
+        result[code]["response"] = table[:, 3] + 1j * table[:, 5]
     return result
 
 

@@ -6,7 +6,7 @@ import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-from bbf import channel, measure, sim  # noqa: E402
+from bbf import channel, measure, readings, sim  # noqa: E402
 
 
 def main():
@@ -20,6 +20,17 @@ def main():
     print(f"step_max_pct = {measure.largest_step_pct(f3db):.4f}")
     print(f"peak_code31_db = {figures[31]['rise_db']:.4f}")
     print(f"stop_rise_code31_db = {figures[31]['stop_rise_db']:.3f}")
+
+    # tuning detector's reading, from the same sweeps
+    freq = figures[0]["freq"]
+    values = readings.readings_from_sweeps(freq, {code: figures[code]["response"] for code in channel.CODES})
+    values = [values[code] for code in channel.CODES]
+    search = readings.chosen_code(values)
+    print(f"reading_code0 = {values[0]:.5f}")
+    print(f"reading_code31 = {values[-1]:.5f}")
+    print(f"reading_rise_min = {readings.smallest_rise(values):.5f}")
+    print(f"reading_search_code = {search}")
+    print(f"reading_search_f3db_mhz = {f3db[search]:.5f}")
 
 
 if __name__ == "__main__":
