@@ -55,6 +55,20 @@ def chosen_code(values, ratio=K_RATIO):
     return max(below) if below else 0
 
 
+def decision_margins(values, ratio=K_RATIO):
+    """The two properties that keep the search's decisions in order: the smallest
+    rise from code 0 through the threshold (to the code after the chosen one), and
+    the smallest reading over the ratio among the codes two and more above the
+    chosen one. The code just above may sit as close to the ratio as it likes."""
+    values = [float(value) for value in values]
+    code = chosen_code(values, ratio)
+    if code >= len(values) - 2:
+        raise measure.MeasureError(f"the search keeps code {code}, so no code lies two above the threshold")
+    rise = smallest_rise(values[: code + 2])
+    above = min(values[code + 2:]) - ratio
+    return rise, above
+
+
 def smallest_rise(values):
     values = np.asarray(values, float)
     if values.size < 2:

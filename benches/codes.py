@@ -28,7 +28,10 @@ def main():
     search = readings.chosen_code(values)
     print(f"reading_code0 = {values[0]:.5f}")
     print(f"reading_code31 = {values[-1]:.5f}")
-    print(f"reading_rise_min = {readings.smallest_rise(values):.5f}")
+    rise, above = readings.decision_margins(values)
+    print(f"reading_rise_min = {rise:.5f}")
+    print(f"reading_above_min = {above:.5f}")
+    print(f"reading_rise_all_min = {readings.smallest_rise(values):.5f}")
     print(f"reading_search_code = {search}")
     print(f"reading_search_f3db_mhz = {f3db[search]:.5f}")
 

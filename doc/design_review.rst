@@ -17,6 +17,12 @@ against the plan's own numbers and the kit's model files. No limit was eased to
 close a case. A review of the first landing added the cases L1 to L4, each shown
 by a run of the landed channel. The plan of the second release (delay cut,
 tuning reach, I/Q match) was read once more in the same way and gave R11 to R14.
+The plan of the tuning loop was read four times. R15 to R19 came from its first
+form, which tuned a replica OTA. R20 to R23 read that plan against the landed
+cells and led to a phase decision on the channel itself, R24 to R27 moved the
+decision to magnitude, and R28 to R31 set what the magnitude detector must show.
+R15 to R19 were read again against the final plan, and their rows say what still
+applies.
 
 2. Findings
 ===========
@@ -228,3 +234,133 @@ the bench or run that covers it.
        on the new channel at every corner.
      - ``codes`` (code_step and the project rows reach_code0 and reach_code31 at
        every corner).
+   * - R15
+     - The replica comparator saw only the two replica outputs, whose difference is
+       positive at every code, so every decision was the same and the loop held
+       code 0 or 31.
+     - serious
+     - The comparator now sees the I channel's sense node against the reference
+       high level that its own auto-zero stores, with the reference current at
+       K = 37/40 of the test current, so one threshold serves the whole search.
+     - ``tune`` (row loop_f3db at every corner); ``logic`` (end codes 0 and 31);
+       the detector block deck ``benches/block/tune_sense.sp``.
+   * - R16
+     - A successive-approximation search truncates, so a threshold on the target
+       lands up to a whole code step low.
+     - moderate
+     - K sits half of the code-0 step above the target (0.925 against 0.9003).
+     - ``logic`` (the chosen code is the largest whose reading lies below K, for
+       every corner's table); ``doc/readings.md`` gives the f-3dB of that code.
+   * - R17
+     - A single replica OTA mismatched a channel by 2.1 to 3.5 % at 3 sigma.
+     - serious
+     - No longer applies, because there is no replica. The loop tunes the I
+       channel, and the Q channel takes the same code. Their difference under
+       mismatch is that of two channels at one code (row f3db_spread_iq).
+     - ``ac`` (project row f3db_spread_iq, 40 samples). The loop's own f-3dB
+       under mismatch from the model is not built.
+   * - R18
+     - The power-up run could finish on an unpowered replica, and each lvl_up
+       latch powered up at random with VDD first.
+     - serious
+     - READY needs VDD's power-on detect and the tuner's IBIAS. lvl_up holds its
+       output low without VDDD, and the code mux passes CODE_IN until the first
+       DONE.
+     - Block decks ``lvl_up.sp``, ``tune_por.sp`` and ``tune_hold.sp`` (both
+       supplies from zero); ``tune`` (row loop_startup).
+   * - R19
+     - Power-down and the new loops had no wiring or rows.
+     - moderate
+     - EN switches the injection, the sense follower and the comparator; 13 lvl_up
+       and 2 lvl_down carry every line; the local VREF follower has its own
+       stability row.
+     - ``tune_loop`` (row loop_vref_pm at every corner); the tuner's supply
+       current after DONE in ``tune``.
+   * - R20
+     - A replica's gm/C moves against the channel's f-3dB by -3.9 to +5.5 % over
+       the corners and crossings, which uses up the 8 % row at ss MOS with
+       best-case passives.
+     - serious
+     - The loop tunes the I channel itself at 2 MHz.
+     - ``tune`` (row loop_f3db at every corner); ``doc/readings.md`` at the crossed
+       passives.
+   * - R21
+     - A replica at four times the area is not the channel's OTA.
+     - serious
+     - No longer applies, because there is no replica.
+     - None needed.
+   * - R22
+     - READY did not look at the bias, so a run on an unbiased channel or without
+       IBIAS handed an end code to both channels.
+     - serious
+     - READY needs VDD's power-on detect and a sensed IBIAS mirror current. The
+       settling after EN is a counted wait inside the logic.
+     - ``tune_por.sp`` (READY with IBIAS absent); ``logic`` (counted settling).
+   * - R23
+     - The tuned code was held only on VDDD, and trial codes reached the channels
+       unannounced.
+     - serious
+     - Result register, TUNED and the code mux sit on VDD, cleared only by VDD's
+       power-on detect. BUSY marks a run.
+     - ``tune_hold.sp`` (load, clear, mux); ``tune_sar_cosim.sp`` (outputs with
+       VDDD removed).
+   * - R24
+     - The -180 degree point lies 6 to 8.5 % below f-3dB, because the forward
+       delay of four integrators adds 13 to 19 degrees at 2 MHz.
+     - serious
+     - The loop decides on magnitude against a reference step of the same test
+       current.
+     - ``tune`` (row loop_f3db at every corner).
+   * - R25
+     - The sense path's lag was not budgeted, and TP's two edges used opposite
+       transitions of a level shifter.
+     - serious
+     - The magnitude decision makes the lag second order. The injection's sources
+       are steered, so both edges see sources that are already on.
+     - ``tune``; ``tune_inj.sp`` (both edges); ``doc/readings.md`` (the sense
+       capacitance in the reading).
+   * - R26
+     - READY and EN depended on each other, so either no run started or the loop
+       reran after every DONE.
+     - serious
+     - READY holds only VDD's power-on detect and IBIAS. A falling READY restarts
+       a run only while BUSY.
+     - ``logic`` (READY falling while BUSY, READY falling while idle); ``tune``
+       (row loop_startup).
+   * - R27
+     - lvl_down had no defined output without VDD, so an absent VDD read as ready.
+     - moderate
+     - A pull-down on the lvl_down input and an even number of inversions.
+     - ``lvl_down.sp`` (VDD absent).
+   * - R28
+     - A fixed sample phase does not rise with the code. At fast the loop ended on
+       code 31.
+     - serious
+     - The detector is phase-free. The comparator trips whenever the sense node
+       rises above the reference high level, and a latch keeps it, so it reads the
+       peak whatever its phase.
+     - ``codes`` (project row loop_reading_rise at every corner); ``logic``
+       (tables from the channel's complex response); ``doc/readings.md``.
+   * - R29
+     - A sample at a fixed phase read 7 to 13 % below the peak, and K ignored it.
+     - serious
+     - With a phase-free detector the reading is the peak itself, and K needs no
+       correction for a sampler's gain.
+     - ``tune`` (row loop_f3db and the project row on its 4 % aim);
+       ``doc/readings.md``.
+   * - R30
+     - The held code leaves the row as temperature changes, about -0.13 % of
+       f-3dB per degree at a fixed IBIAS.
+     - serious
+     - The receiver runs TUNE again whenever the die temperature has moved by
+       more than 20 C since the last run. The datasheet gives the drift and the
+       rule.
+     - ``tune`` at slow and cold prints the drift per degree (project row).
+   * - R31
+     - The reference step settled only near 2 MHz, up to 0.9 % of f-3dB off at
+       code 0.
+     - moderate
+     - The reference is taken at code 31 in the last CLKREF cycle of the high half
+       period, where the auto-zero opens.
+     - ``logic`` (the auto-zero's opening cycle); the reference's settling in
+       ``tune_sense.sp``.

@@ -118,3 +118,19 @@ def test_faster_pole_reads_higher_and_search_keeps_the_slower():
     assert values[0] < values[1] < values[2] < values[31]
     with pytest.raises(measure.MeasureError):
         readings.readings_from_sweeps(freq, {0: sweeps[0]})
+
+
+def test_decision_margins_through_the_threshold_and_above_it():
+    values = [0.80, 0.85, 0.90, 0.93, 1.30, 1.28]
+    rise, above = readings.decision_margins(values, ratio=0.925)
+    assert rise == pytest.approx(0.03)
+    assert above == pytest.approx(1.28 - 0.925)
+    dipping = [0.80, 0.85, 0.90, 0.93, 1.30, 0.94, 1.40, 1.50]
+    assert readings.decision_margins(dipping, ratio=0.925)[1] == pytest.approx(0.94 - 0.925)
+    # a dip below K far above the threshold makes the search keep the dip
+    assert readings.chosen_code([0.80, 0.85, 0.90, 0.93, 1.30, 0.92]) == 5
+    falling = [0.80, 0.92, 0.91, 0.95, 1.30]
+    rise, _ = readings.decision_margins(falling, ratio=0.925)
+    assert rise == pytest.approx(-0.01)
+    with pytest.raises(measure.MeasureError):
+        readings.decision_margins([0.5, 0.6, 0.7, 0.95], ratio=0.925)

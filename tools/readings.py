@@ -46,10 +46,10 @@ def write_table(label, entry, command):
         "# 5 kohm || 5 pF and the injection's capacitance on IIN, sense node R_S with its",
         "# capacitance. Reading: peak of the 2 MHz square-wave response over its DC level,",
         "# against the reference half step at code 31. The search keeps the largest code below K.",
-        "# code reading f3db_mhz",
+        "# code reading",
     ]
-    for code, (value, f3db) in enumerate(zip(entry["readings"], entry["f3db_mhz"])):
-        lines.append(f"{code:2d} {value:.5f} {f3db:.4f}")
+    for code, value in enumerate(entry["readings"]):
+        lines.append(f"{code} {value:.5f}")
     (CASE_FOLDER / f"readings_{label}.txt").write_text("\n".join(lines) + "\n")
 
 
@@ -63,9 +63,10 @@ def write_doc(results, command):
     for label in labels:
         values = results[label]["readings"]
         code = readings.chosen_code(values)
+        rise, above = readings.decision_margins(values)
         summary.append(
-            f"| {label} | {readings.smallest_rise(values):.4f} | {code} | "
-            f"{results[label]['f3db_mhz'][code]:.3f} | {values[code]:.4f} |"
+            f"| {label} | {code} | {results[label]['f3db_mhz'][code]:.3f} | {values[code]:.4f} | "
+            f"{rise:.4f} | {above:.4f} | {readings.smallest_rise(values):.4f} |"
         )
     text = f"""# Detector reading against the code
 
@@ -85,11 +86,13 @@ ss_bcs is ss MOS with best-case passives and ff_wcs is ff MOS with worst-case pa
 
 ## 1. Rise and threshold
 
-The table below gives the smallest step of the reading between adjacent codes, the code
-that the search keeps, and that code's f-3dB from the same run.
+The table below gives the code that the search keeps with its f-3dB and reading from the
+same run, the smallest step of the reading from code 0 to the code after the chosen one,
+the smallest margin over K among the codes two and more above the chosen one, and the
+smallest step over all 32 codes. The first two keep every decision of the search in order.
 
-| Case | Smallest step | Chosen code | f-3dB (MHz) | Reading at the chosen code |
-| --- | --- | --- | --- | --- |
+| Case | Chosen code | f-3dB (MHz) | Reading | Rise to the threshold | Margin above K | Smallest step, all codes |
+| --- | --- | --- | --- | --- | --- | --- |
 {chr(10).join(summary)}
 
 ## 2. Reading at every code
@@ -118,8 +121,9 @@ def main():
     write_doc(results, command)
     for label, entry in results.items():
         code = readings.chosen_code(entry["readings"])
-        print(f"{label}: code {code}, f-3dB {entry['f3db_mhz'][code]:.3f} MHz, "
-              f"smallest rise {readings.smallest_rise(entry['readings']):.4f}")
+        rise, above = readings.decision_margins(entry["readings"])
+        print(f"{label}: code {code}, f-3dB {entry['f3db_mhz'][code]:.3f} MHz, rise {rise:.4f}, "
+              f"above K {above:.4f}, smallest step {readings.smallest_rise(entry['readings']):.4f}")
 
 
 if __name__ == "__main__":
