@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER  ?= tt
 
-.PHONY: all deps main test signoff check blocks pending layout rules logic flow clean
+.PHONY: all deps main test signoff check blocks pending layout rules logic flow start clean
 
 all: main
 
@@ -49,6 +49,13 @@ blocks:
 
 pending:
 	@cat signoff/pending
+
+# operating-point start of the ac and idle decks, after a cell or layout change.
+# signoff sim exits 1 here (f3db_default is a tt row judged at the forced
+# corners), but it writes the decks that the generator reads.
+start: layout
+	-signoff sim signoff/bbf.toml ac --corner cold,tt,fast --samples 0 --out build/start/runs
+	$(PYTHON) -m bbf.deck_start build/start/runs --folder build/start/op
 
 # tuning logic: self-checking bench and reset test in Icarus, then the stock flow
 logic:

@@ -10,6 +10,10 @@ DEFAULT_CODE = 12
 TARGET_HZ = 2e6
 SWEEP = "ac dec 50 10k 100meg"
 
+# tail current 0.816 uA x (27 + code), and f-3dB near its 0.75 power over the codes
+DAC_OFFSET = 27
+F3DB_EXPONENT = 0.75
+
 
 def check_code(code):
     if not isinstance(code, int) or code not in CODES:
@@ -26,14 +30,24 @@ def fixture(run, code, *sources):
     ]
 
 
+def code_drive(code):
+    """Control lines that set the code drive sources to code without a reset.
+
+    A reset parses the whole deck again, and each analysis finds its operating point
+    from the start in either case, so only the parse is saved.
+    """
+    code = check_code(code)
+    return [f"alter @ecode{bit}[gain] = {(code >> bit) & 1}" for bit in range(5)]
+
+
 def responses(run, codes, name="ac"):
     """|Iout/Iin| in dB over the sweep, one table per code, from one ngspice run."""
     codes = [check_code(code) for code in codes]
     control = [".control"]
-    for code in codes:
+    for index, code in enumerate(codes):
+        if index:
+            control += code_drive(code)
         control += [
-            f"alterparam code = {code}",
-            "reset",
             SWEEP,
             "let mag = db(i(vload))",
             "let hr = real(i(vload))",
@@ -52,6 +66,38 @@ def responses(run, codes, name="ac"):
     return result
 
 
+def nearest_code(f3db_of_code, target, start=DEFAULT_CODE):
+    """The code whose f-3dB lies nearest the target, read first at start and at a guess.
+
+    The guess follows the DAC (tail current in proportion to DAC_OFFSET + code) and
+    F3DB_EXPONENT. From the guess the search walks one code at a time until two
+    neighbours bracket the target, so a poor guess costs runs but never the answer.
+    For a rising f-3dB the answer is that of measure.trim_search, ties included.
+    Returns (code, f3db, every reading).
+    """
+    readings = {}
+
+    def read(code):
+        if code not in readings:
+            readings[code] = f3db_of_code(check_code(code))
+        return readings[code]
+
+    first = read(check_code(start))
+    if first <= 0:
+        raise measure.MeasureError(f"f-3dB at code {start} is {first}, not positive")
+    scale = (target / first) ** (1 / F3DB_EXPONENT)
+    guess = min(max(round((DAC_OFFSET + start) * scale - DAC_OFFSET), CODES[0]), CODES[-1])
+
+    code = guess
+    step = 1 if read(code) < target else -1
+    while CODES[0] <= code + step <= CODES[-1]:
+        code += step
+        if (read(code) < target) != (step > 0):
+            break
+    best = min(readings, key=lambda code: (abs(readings[code] - target), code))
+    return best, readings[best], readings
+
+
 def trimmed(run):
     """The code whose f-3dB lies nearest 2 MHz, with its response figures."""
     figures = {}
@@ -60,7 +106,7 @@ def trimmed(run):
         figures[code] = responses(run, [code], name=f"trim{code}")[code]
         return figures[code]["f3db_hz"]
 
-    code, _, _ = measure.trim_search(f3db, TARGET_HZ)
+    code, _, _ = nearest_code(f3db, TARGET_HZ)
     return code, figures[code]
 
 

@@ -27,6 +27,8 @@ IBIAS vbench ibias 10u
 RBIAS ibias 0 100meg
 
 * code pins through 1 kohm
+* bbf/channel.py steps the code by altering the gains of ECODE0 to ECODE4 by
+* name, so these names and the gain form must stay as they are.
 ECODE0 drive0 0 vdd 0 {bit0}
 ECODE1 drive1 0 vdd 0 {bit1}
 ECODE2 drive2 0 vdd 0 {bit2}

@@ -13,6 +13,12 @@ VDD vdd 0 {vdd}
 IMIX vrefs iin dc 0
 .include benches/fixture.inc
 
+* operating-point start
+* Without a start every operating point ends in dynamic gmin stepping, close to
+* 3800 Newton iterations. bbf/deck_start.py regenerates the levels after a cell
+* or layout change; a stale start only costs the stepping that follows it.
+.include benches/deck_start.inc
+
 * Taken from a transient, because a failed operating point would silently
 * become a transient one anyway.
 .control
