@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER  ?= tt
 
-.PHONY: all deps main test signoff check blocks pending layout rules logic flow start clean
+.PHONY: all deps main test signoff check blocks pending layout rules logic flow start loop-start thd-mismatch clean
 
 all: main
 
@@ -56,6 +56,14 @@ pending:
 start: layout
 	-signoff sim signoff/bbf.toml ac --corner cold,tt,fast --samples 0 --out build/start/runs
 	$(PYTHON) -m bbf.deck_start build/start/runs --folder build/start/op
+
+# operating-point start of the loop deck, after a change of its nets or cells
+loop-start:
+	$(PYTHON) tools/loop_start.py
+
+# THD at fast over 20 mismatch samples, outside CI (doc/thd_mismatch.md)
+thd-mismatch:
+	$(PYTHON) tools/thd_mismatch.py --corner fast --seeds 20 --jobs 2
 
 # tuning logic: self-checking bench and reset test in Icarus, then the stock flow
 logic:

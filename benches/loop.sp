@@ -8,6 +8,12 @@ bbf current-follower loop margins in place
 
 .param code = 12
 .options method=gear reltol=1e-4 itl1=1000
+
+* operating-point start
+* Without these levels every operating point of the bench falls back to dynamic
+* gmin stepping, which costs minutes at each corner. tools/loop_start.py
+* regenerates them whenever a net of this bench or of its cells changes.
+.include benches/loop_start.inc
 VDD vdd 0 {vdd}
 EVREF vrefs 0 vdd 0 0.5
 RVREF vrefs vref 1k

@@ -92,7 +92,7 @@ XPD    PG   PG   VDD  VDD sg13_hv_pmos w=4u l=1u ng=1      ; plain diode for the
 XPN    CN   PG   VDD  VDD sg13_hv_pmos w=8u l=1u ng=2      ; 2 x XPD, I_IT / 5 into XNBN
 
 XNBN   CN   CN   SBN  VSS sg13_hv_nmos w=6.4u l=0.5u ng=1  ; NMOS cascode density
-XRBN   SBN  VSS  VSS rppd w=1u l=310u                      ; 0.54 V at I_IT / 5, balances XNA and XNAC margins
+XRBN   SBN  VSS  VSS rppd w=1u l=378u                      ; 0.65 V at I_IT / 5, XNA out of triode at fast and code 2
 
 * ------------------------------------------------------------
 * Lead capacitors

@@ -72,7 +72,7 @@ device bota XMB2   nmos {PG IT VSS VSS}     7.56 9    1
 device bota XPD    pmos {PG PG VDD VDD}     4    1    1
 device bota XPN    pmos {CN PG VDD VDD}     8    1    2
 device bota XNBN   nmos {CN CN SBN VSS}     6.4  0.5  1
-device bota XRBN   rppd {SBN VSS VSS}       1    310
+device bota XRBN   rppd {SBN VSS VSS}       1    378
 device bota XCL1A1 cmim {VDD S1A}         14.3 14.3
 device bota XCL1A2 cmim {VDD S1A}         14.3 14.3
 device bota XCL1B1 cmim {VDD S1B}         14.3 14.3
@@ -641,7 +641,7 @@ proc finish_cell {cell} {
 set serial 0
 start_cell bota
 
-row bota res 0.0 {VSS -XRNA:s2 XRNA:s2 XRNB:s2 XRNAO:s2 XRNBO:s2 -XRNA:s2 XRBN:s7}
+row bota res 0.0 {VSS -XRNA:s2 XRNA:s2 XRNB:s2 XRNAO:s2 XRNBO:s2 -XRNA:s2 XRBN:s9}
 
 # NMOS copy leads over their resistors, pair lead alternating in direction
 row bota cap [next_y bota 4.0] {VSS XCLAO XCLBO} {VSS XCLT1 XCLT2 XCLT3 XCLT4 XCLT5 XCLT6 XCLT7 XCLT8 XCLT9 XCLT10}

@@ -349,3 +349,25 @@ pair lead scaled with the triode's resistance lowered the THD at fast to 0.860 %
 smaller triode raised the f-3dB spread to 0.530 % (build/t15_ac) and the slow corner's shape
 at 4 times f-3dB to -1.49 dB. It was not taken. A triode width between the two, with
 its own spread run, is the next step.
+
+## 37. OTA mirror diodes in triode at the lowest chosen code
+
+THD at fast, code 2, read 0.9998 % against the 1 % limit, and a harmonic breakdown by place
+(`tools/thd_breakdown.py`, one transient with a probe on every follower and OTA output) put
+0.93 % of it in the second harmonic, added by the second OTA of each section (0.32 % on XN).
+Failure note 36 had blamed the pair's third-order cancellation. The NMOS cascode gates of
+bota sit one XRBN drop above a diode at the cascode's density, so the mirror diode's drain
+room follows the tail current in proportion while its Vdsat does not. At code 2 XNA had
+0.232 V against a Vdsat of 0.199 V and entered triode at the 20 uA peak, and its copy under
+a cascode at another drain voltage stopped tracking it. XRBN went from 310 to 378 um (nine
+segments in the drawn section), which gives XNA 0.309 V at fast, code 2, and reads 0.347 %
+at fast. 420 um left XNAC 50 mV at slow, code 27, and the PMOS drop carried little of the
+second harmonic (records thd_1 to thd_4).
+
+## 38. Loop bench operating points fell back to gmin stepping
+
+Every operating point of the `loop` bench failed plain Newton iteration from zero at every
+corner and went through dynamic gmin stepping, about 10 s each at tt and 55 s at cold, so
+the bench took 611 s at cold. The deck now starts from `.nodeset` levels on 589 nets
+(`tools/loop_start.py`), each tied to VSS, VDD/2 or VDD so that one file serves every
+corner, and runs in 13 to 15 s with the same margins.
