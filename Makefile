@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER  ?= tt
 
-.PHONY: all deps main test signoff check blocks pending layout rules logic flow start loop-start thd-mismatch clean
+.PHONY: all deps main test signoff check blocks pending layout rules logic flow start loop-start thd-mismatch readings clean
 
 all: main
 
@@ -116,6 +116,12 @@ plots:
 	done
 	$(PYTHON) tools/model_report.py --section-netlist $(SECTION) --jobs 2
 	$(PYTHON) tools/model_shape.py --section-netlist $(SECTION) --jobs 2
+
+# detector reading against the code at every corner and the crossed passives
+# (doc/readings.md and the logic bench's tables in tests/cases)
+readings:
+	@test -f "$(SECTION)" || { echo "readings: extracted biquad_hq netlist $(SECTION) missing (make extract)"; exit 1; }
+	$(PYTHON) tools/readings.py --section-netlist $(SECTION) --jobs 2
 
 clean:
 	rm -rf build

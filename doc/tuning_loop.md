@@ -62,13 +62,31 @@ The sequence of a run is given below in CLKREF cycles (62.5 ns).
 | each bit: decision | 3 | trial | f_T | 0 | 0 | 0 |
 | load | 1 | result | 0 | 0 | 0 | 1 |
 
-EN, STEER and BUSY are high from the first cycle of a run to LOAD. A bit is kept when DEC
-reads 0 at the decision. DONE rises with LOAD and falls when the next run starts. The first
-run starts when READY rises after reset, later runs on a rising edge of TUNE. READY falling
-while BUSY aborts the run, and it starts again when READY returns. A run takes 608 cycles
-(38.0 us).
+EN, STEER and BUSY are high from the first cycle of a run through the LOAD cycle and fall
+with it. CODE changes to the result on the edge that raises LOAD and then holds, so
+tune_hold writes while LOAD is high. A bit is kept when DEC reads 0 at the decision: DEC
+enters its synchroniser at the end of the first decision cycle and is applied at the end of
+the third. TP runs freely from the first bit, high first, across the bit boundaries, so each
+bit starts at another TP phase. DONE rises with LOAD and falls when the next run starts. A
+run takes 608 cycles (38.0 us).
+
+The first run starts when READY rises after reset, on the third CLK edge, and later runs on
+a rising edge of TUNE. A TUNE that arrives while READY is low starts a run when READY rises,
+and READY falling and returning while idle starts nothing. READY falling while BUSY aborts
+the run on the third edge, and the run starts again when READY returns. RESETN is released
+through a two-flop synchroniser. Between runs TP, KREF, EN, STEER, AZ, BUSY and LOAD are low,
+CLR is high and CODE holds the last loaded code (0 after reset).
 
 ## 3. Cells
+
+The auto-zero opens on the same CLK edge as TP falls at the end of the reference's high
+half. The channel answers that edge only after its own delay, so the stored level is the
+settled one. BUSY leaves bbf_tune on VDD levels after its lvl_up, and DONE leaves on VDDD
+levels straight from the logic. AUTO low passes CODE_IN to TCODE also while BUSY is high.
+The tuner's only IBIAS diode is in tune_por. The source gates of tune_inj and the bias of
+tune_sense sit on that line and are never switched, because switching them drew their
+charge from IBIAS at every EN rise and dropped READY; EN opens series switches in the
+sources instead.
 
 The analog cells are listed below. Every line into a VDD cell passes a lvl_up, and DEC and
 READY return through lvl_down.
@@ -76,9 +94,9 @@ READY return through lvl_down.
 | Cell | Ports | Function |
 | --- | --- | --- |
 | `tune_inj` | IIN TP KREF EN IBIAS VL VDD VSS | PMOS and NMOS sources of 40 units (I_T = 10 uA), steered by TP into IIN or into VL; KREF turns 3 units of each off |
-| `tune_sense` | IOUT_I IOUT_Q OUT_I OUT_Q STEER EN AZ CLR IBIAS VREF VL DEC VDD VSS | equal series switches, R_S to the local VREF follower, auto-zeroed comparator and detector latch |
+| `tune_sense` | IOUT_I IOUT_Q OUT_I OUT_Q STEER EN AZ CLR IBIAS VREF VL DEC VDD VSS | equal series switches, R_S to the local VREF follower, auto-zeroed comparator and detector latch (cells tune_sense_core, tune_sense_follower, tune_sense_stage) |
 | `tune_por` | IBIAS READY PORN VDD VSS | VDD power-on detect (PORN) and a sensed IBIAS mirror current, READY needs both |
-| `tune_hold` | LOAD D0..D4 AUTO CODE_IN0..4 BUSY PORN TCODE0..4 TUNED VDD VSS | result register and TUNED flag on VDD, cleared by PORN, and the code mux |
+| `tune_hold` | LOAD D0..D4 AUTO CODE_IN0..4 BUSY PORN TCODE0..4 TUNED VDD VSS | result register and TUNED flag on VDD, cleared by PORN, and the code mux (cells tune_hold_bit, tune_hold_mux) |
 | `lvl_up` | A Y VDDD VDD VSS | 1.2 V to VDD, output low while VDDD is absent |
 | `lvl_down` | A Y VDDD VDD VSS | VDD to 1.2 V, input pull-down and an even number of inversions |
 | `tune_sar` | CLK RESETN READY TUNE DEC CODE0..4 TP KREF EN STEER AZ CLR BUSY LOAD DONE VDDD VSS | the SystemVerilog through d_cosim, between bridges and kit standard-cell buffers on VDDD |
