@@ -6,10 +6,11 @@ bbf tuning loop VL follower margin in place
 * node with the I channel's output capacitance and the comparator input
 * capacitor, the comparator reference capacitor, and tune_inj, whose dump
 * sinks I_T from VL (case p, TP high) or sources it (case n, TP low). The
-* channel's output is a current source of 1 uA offset on 0.3 pF, and case c
-* repeats case p with 1 pF. AZ is held closed, so the comparator's input
-* capacitors load VL through the preamplifier's input stage, as during the
-* reference; with AZ open they float and load less.
+* channel's output is a current source of 1 uA offset on 0.42 pF, the I
+* channel's output capacitance at 2 MHz with the Q = 1.31 section extracted,
+* and case c repeats case p with 1 pF. AZ is held closed, so the
+* comparator's input capacitors load VL through the preamplifier's input
+* stage, as during the reference; with AZ open they float and load less.
 
 .options method=gear reltol=1e-4
 VDD    vdd    0   {vdd}
@@ -26,7 +27,7 @@ XFOLP  vref lbp lap ibias high vdd 0 tune_sense_follower
 XINJP  iinp high 0 high ibias lap vdd 0 tune_inj
 VPP    lap lbp dc 0 ac 0
 IOUTP  0 ioutp 1u
-COUTP  ioutp 0 0.3p
+COUTP  ioutp 0 0.42p
 VIINP  iinp vref 0
 ROUTP  outp vout 200
 ROUTQP outqp vout 200
@@ -38,7 +39,7 @@ XFOLN  vref lbn lan ibias high vdd 0 tune_sense_follower
 XINJN  iinn 0 0 high ibias lan vdd 0 tune_inj
 VPN    lan lbn dc 0 ac 0
 IOUTN  0 ioutn 1u
-COUTN  ioutn 0 0.3p
+COUTN  ioutn 0 0.42p
 VIINN  iinn vref 0
 ROUTN  outn vout 200
 ROUTQN outqn vout 200

@@ -10,6 +10,8 @@ XSTP   STB  STEER VDD VDD sg13_hv_pmos w=1u   l=0.45u
 XSTN   STB  STEER VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 XAZP   AZB  AZ   VDD  VDD sg13_hv_pmos w=1u   l=0.45u
 XAZN   AZB  AZ   VSS  VSS sg13_hv_nmos w=0.5u l=0.45u
+XENP   ENB  EN   VDD  VDD sg13_hv_pmos w=1u   l=0.45u
+XENN   ENB  EN   VSS  VSS sg13_hv_nmos w=0.5u l=0.45u
 
 * ------------------------------------------------------------
 * Series switches
@@ -45,6 +47,11 @@ XBP2   NG   PB   VDD  VDD sg13_hv_pmos w=12u l=2u        ; equal to XBP1
 XBPO   PB   EN   VDD  VDD sg13_hv_pmos w=1u  l=0.45u     ; off while EN is low
 XBN2   NG   NG   VSS  VSS sg13_hv_nmos w=20u l=4u ng=2   ; local diode, 10 units
 XCNG   NG   VSS  cap_cmim w=36u l=36u                    ; 2 pF against the tail edges
+
+* NG is pulled to VSS while EN is low. Left floating, it decays through the
+* local diode alone and the tails drew 50 uA at 0.25 us and 3 uA at 4 us
+* after EN fell. From VSS it settles within 3 us, well before AZ opens.
+XNGO   NG   ENB  VSS  VSS sg13_hv_nmos w=1u  l=0.45u
 
 * ------------------------------------------------------------
 * Comparator input
@@ -85,6 +92,11 @@ XOBP   SN2  SN1  VDD  VDD sg13_hv_pmos w=1u  l=0.45u
 XOBN   SN2  SN1  VSS  VSS sg13_hv_nmos w=0.5u l=0.45u
 XOCP   SET  SN2  VDD  VDD sg13_hv_pmos w=1u  l=0.45u
 XOCN   SET  SN2  VSS  VSS sg13_hv_nmos w=0.5u l=0.45u
+
+* With the tails off, O4 and SN1 float and SN1 settled at 2.5 V at slow, where
+* its inverter conducts. Both are held while EN is low, so SET stays low.
+XO4O   O4   EN   VDD  VDD sg13_hv_pmos w=1u  l=0.45u
+XSNO   SN1  ENB  VSS  VSS sg13_hv_nmos w=1u  l=0.45u
 
 * ------------------------------------------------------------
 * Detector latch
