@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER  ?= tt
 
-.PHONY: all deps main test signoff check blocks pending layout rules logic flow start loop-start thd-mismatch readings clean
+.PHONY: all deps main test signoff check blocks pending layout rules logic flow start loop-start thd-mismatch readings tune-cases clean
 
 all: main
 
@@ -122,6 +122,12 @@ plots:
 readings:
 	@test -f "$(SECTION)" || { echo "readings: extracted biquad_hq netlist $(SECTION) missing (make extract)"; exit 1; }
 	$(PYTHON) tools/readings.py --section-netlist $(SECTION) --jobs 2
+
+# the tuning loop under supply order, TUNE and bias cases (doc/tune_cases.md),
+# each a transient of the whole channel with the tuner, outside CI
+tune-cases:
+	@test -f "$(SECTION)" || { echo "tune-cases: extracted biquad_hq netlist $(SECTION) missing (make extract)"; exit 1; }
+	$(PYTHON) tools/tune_cases.py --section-netlist $(SECTION) --jobs 2
 
 clean:
 	rm -rf build

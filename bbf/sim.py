@@ -91,6 +91,15 @@ CROSSING_VALUES = {"process": {"tt", "ss", "ff", "sf", "fs"}, "res": {"typ", "wc
 CROSSING_KEYS = {"vdd", "temp", *CROSSING_VALUES}
 
 
+def corner_params(name):
+    """The .params of a corner of the locked limits (the logic supply vddd)."""
+    require_file(LIMITS, "limits file")
+    corners = {corner["name"]: corner for corner in tomllib.loads(LIMITS.read_text())["corner"]}
+    if name not in corners:
+        raise SimulationError(f"no corner {name!r} in {LIMITS.name}")
+    return dict(corners[name].get("params", {}))
+
+
 def corner_header(name, mismatch=False, seed=1, at=None):
     """Kit libraries, temperature and supply of a corner of the locked limits.
 
@@ -152,7 +161,7 @@ def run_deck(folder, name, title, body):
     deck.write_text(title + "\n" + "\n".join(body) + "\n.end\n")
     try:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                                text=True, timeout=1800)
+                                text=True, timeout=3600)
     except FileNotFoundError:
         raise SimulationError("ngspice not found on PATH") from None
     except subprocess.TimeoutExpired:
