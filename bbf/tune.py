@@ -44,45 +44,23 @@ def compile_logic(folder):
     return pathlib.Path(folder) / VVP
 
 
-# The logic's outputs as they stand after reset, through the same kit buffers, for
-# an operating point: d_cosim only starts its simulator in a transient.
-LOGIC_OUTPUTS = ["CODE0", "CODE1", "CODE2", "CODE3", "CODE4", "TP", "KREF", "EN", "STEER", "AZ", "CLR", "BUSY",
-                 "LOAD", "DONE"]
-HELD_HIGH = {"CLR"}
-
-
-def logic_at_reset():
-    lines = [".subckt tune_sar CLK RESETN READY TUNE DEC " + " ".join(LOGIC_OUTPUTS) + " VDDD VSS"]
-    for name in LOGIC_OUTPUTS:
-        level = "VDDD" if name in HELD_HIGH else "VSS"
-        lines.append(f"XB{name} {name} {level} VDDD VSS sg13g2_buf_1")
-    lines.append(".ends tune_sar")
-    return lines
-
-
-def tuner_includes(run, logic=True):
-    """The standard cells, then every tuner cell that sign-off did not hand over;
-    the logic through d_cosim, or held at reset."""
+def tuner_includes(run):
+    """The standard cells, then every tuner cell that sign-off did not hand over."""
     handed = sim.defined_subcircuits(run.netlist) if hasattr(run, "netlist") else set()
     lines = [sim.standard_cells()]
-    upper = TUNER_UPPER if logic else [path for path in TUNER_UPPER if not path.endswith("tune_sar.spice")]
-    for relative in TUNER_LEAVES + upper:
+    for relative in TUNER_LEAVES + TUNER_UPPER:
         path = sim.require_file(sim.ROOT / relative, "tuner cell file")
         if not sim.defined_subcircuits(path) <= handed:
             lines.append(f".include {path}")
-    return lines if logic else lines + logic_at_reset()
+    return lines
 
 
-def supplies(logic_supply, ramped=True, ramp=RAMP_S, vdd_delay=0.0, vddd_delay=0.0, vddd_off=None):
-    """Both supplies, ramped from zero (each with its own delay; VDDD may fall
-    again), or steady for an operating point. A ramped source has no dc value, so
-    the transient starts from both supplies at zero."""
-    if not ramped:
-        return ["VDD vdd 0 dc {vdd}", f"VDDD vddd 0 dc {logic_supply:g}"]
+def supplies(logic_supply, ramp=RAMP_S, vdd_delay=0.0, vddd_delay=0.0, vddd_off=None):
+    """Both supplies ramped from zero, each with its own delay; VDDD may fall again.
+    The sources carry no dc value, so the transient starts from both at zero."""
 
     def ramp_points(delay, level):
-        points = [(0.0, 0.0)] + ([(delay, 0.0)] if delay > 0 else []) + [(delay + ramp, level)]
-        return points
+        return [(0.0, 0.0)] + ([(delay, 0.0)] if delay > 0 else []) + [(delay + ramp, level)]
 
     vdd_points = ramp_points(vdd_delay, "{vdd}")
     vddd_points = ramp_points(vddd_delay, logic_supply)
@@ -96,16 +74,15 @@ def supplies(logic_supply, ramped=True, ramp=RAMP_S, vdd_delay=0.0, vddd_delay=0
 
 
 def fixture(run, logic_supply, code_in=channel.DEFAULT_CODE, auto=True, tune_pulse=None,
-            bias=True, resetn=True, **supply_options):
+            bias=True, **supply_options):
     """The I channel on the mixer network with bbf_tune, both supplies ramped from zero.
 
     Mirrors benches/fixture.inc for the references and the mixer, with the code pins
     driven by TCODE and the channel's output steered through the tuner.
     """
-    # A clipped-sine reference clock, from zero at t = 0; none while the logic is reset
-    # for an operating point.
-    clock = f"sin({logic_supply / 2:g} {logic_supply / 2:g} {CLOCK_HZ:g} 0 0 -90)" if resetn else "0"
-    lines = run.includes() + tuner_includes(run, logic=resetn) + supplies(logic_supply, **supply_options) + [
+    # a clipped-sine reference clock, from zero at t = 0
+    clock = f"sin({logic_supply / 2:g} {logic_supply / 2:g} {CLOCK_HZ:g} 0 0 -90)"
+    lines = run.includes() + tuner_includes(run) + supplies(logic_supply, **supply_options) + [
         "* the channel's operating point needs gear and more iterations, and KLU solves",
         "* the extracted section with its coupling capacitors faster",
         ".options method=gear reltol=1e-4 itl1=1000",
@@ -134,7 +111,7 @@ def fixture(run, logic_supply, code_in=channel.DEFAULT_CODE, auto=True, tune_pul
         "* logic pins through 1 kohm with real edges",
         f"VCLK clkd 0 {clock}",
         "RCLK clkd clkref 1k",
-        f"RRESETN {'vddd' if resetn else '0'} resetn 1k",
+        "RRESETN vddd resetn 1k",
         "* tuner's own bias",
         f"ITBIAS vbench tbias {'10u' if bias else '0'}",
         "RTBIAS tbias 0 100meg",
@@ -166,7 +143,9 @@ def fixture(run, logic_supply, code_in=channel.DEFAULT_CODE, auto=True, tune_pul
 # -----------------------------------------------------------------------------
 WAVES = ["v(done)", "v(busy)", "v(vdd)", "v(vddd)", *[f"v(tcode{bit})" for bit in BITS], "i(vtvdd)", "i(vddd)",
          "i(vload)"]
-POWERED = 0.9
+# An edge counts once VDD has passed the power-on detect's range and VDDD is up.
+VDD_UP = 0.6
+VDDD_UP = 0.75
 
 
 def read_waves(path):
@@ -192,8 +171,8 @@ def powered_edges(time, waves, name, logic_supply, vdd_level):
     reference = waves["v(vdd)"] / 2 if name == "v(busy)" else logic_supply / 2
     edges = crossings(time, waves[name] - reference, 0.0)
     return [edge for edge in edges
-            if value_at(time, waves["v(vdd)"], edge) > POWERED * vdd_level
-            and value_at(time, waves["v(vddd)"], edge) > POWERED * logic_supply]
+            if value_at(time, waves["v(vdd)"], edge) > VDD_UP * vdd_level
+            and value_at(time, waves["v(vddd)"], edge) > VDDD_UP * logic_supply]
 
 
 def value_at(time, wave, at):
@@ -267,76 +246,23 @@ def power_up(run, logic_supply, name="tune"):
 # -----------------------------------------------------------------------------
 # response at the chosen code
 # -----------------------------------------------------------------------------
-SETTLE_S = 10e-6
-SETTLED_NET = re.compile(r"^v\((x[^()\s]*\.[^()\s]+)\)$", re.I)
-
-
-def settled_levels(run, logic_supply, code, name, temp=None):
-    """Node levels of the tuner and channel after the supplies have ramped with the
-    logic held at reset, as .nodeset lines. The tuner's latches leave the operating
-    point no Newton path from zero, so the AC run starts from these."""
-    body = fixture(run, logic_supply, code_in=code, auto=False, resetn=False) + [
+def channel_response(run, code, name="tune_ac", temp=None):
+    """The I channel's response at the chosen code on the channel's own fixture (the
+    trim bench's), at the corner's temperature or at temp. With the tuner attached
+    the operating point has no Newton path (the tuner's latches), and the idle
+    tuner's switch sits in series with a current output."""
+    body = channel.fixture(run, code, "IMIX vrefs iin dc 0 ac 1", ".param rmix = 5k") + [
         ".control",
-        "set filetype=ascii",
-        f"tran 20n {SETTLE_S:g} {SETTLE_S - 0.1e-6:g}",
-        f"write {name}.raw",
-        ".endc",
-    ]
-    if temp is not None:
-        body = at_temperature(run, body, temp)
-    sim.run_deck(run.folder, name, "bbf tuner and channel settled at reset", body)
-    return nodeset_lines(run.folder / f"{name}.raw")
-
-
-def nodeset_lines(raw_path):
-    """.nodeset lines from the last point of an ascii raw file, for the nets inside
-    subcircuits (a nodeset on a bench source's node stops KLU)."""
-    text = sim.require_file(raw_path, "settling run's raw file").read_text()
-    names = re.search(r"^Variables:\s*\n(.*?)^Values:\s*\n", text, re.S | re.M)
-    if not names:
-        raise measure.MeasureError(f"{raw_path}: no variable list")
-    variables = [line.split()[1] for line in names.group(1).strip().splitlines()]
-    values = text[names.end():].split()
-    count = len(variables) + 1
-    if len(values) < count or len(values) % count:
-        raise measure.MeasureError(f"{raw_path}: {len(values)} values for {len(variables)} variables")
-    last = values[-count:]
-    lines = []
-    for variable, value in zip(variables, last[1:]):
-        match = SETTLED_NET.match(variable)
-        if match:
-            lines.append(f".nodeset v({match.group(1)})={float(value):.6g}")
-    if not lines:
-        raise measure.MeasureError(f"{raw_path}: no subcircuit nets")
-    return lines
-
-
-def response_at(run, logic_supply, code, name="tune_ac", temp=None):
-    """The I channel's response through OUT_I with the tuner idle (logic held at
-    reset, AUTO low, CODE_IN = code), and its output current at the operating point."""
-    start = settled_levels(run, logic_supply, code, f"{name}_settle", temp)
-    body = fixture(run, logic_supply, code_in=code, auto=False, resetn=False, ramped=False) + [
-        "IMIX vrefs iin dc 0 ac 1",
-        *start,
-        ".control",
-        "op",
-        "let iout_op_ua = i(vload)*1e6",
-        'echo "iout_op_ua = $&iout_op_ua"',
-        "ac dec 50 100k 10meg",
+        channel.SWEEP,
         "let mag = db(i(vload))",
         f"wrdata {name} mag",
         ".endc",
     ]
     if temp is not None:
         body = at_temperature(run, body, temp)
-    log = sim.run_deck(run.folder, name, "bbf I channel through the tuner at the chosen code", body)
+    sim.run_deck(run.folder, name, "bbf I channel at the code that the loop chose", body)
     table = measure.read_table(run.folder / name, 2)
-    figures = measure.response_figures(table[:, 0], table[:, 1], reference=100e3, stop=8e6)
-    operating = measure.parse_figures(log)
-    if "iout_op_ua" not in operating:
-        raise measure.MeasureError(f"no iout_op_ua in {run.folder / (name + '.log')}")
-    figures["iout_op_ua"] = operating["iout_op_ua"]
-    return figures
+    return measure.response_figures(table[:, 0], table[:, 1])
 
 
 def channel_alone(run, code, name="tune_alone"):

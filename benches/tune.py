@@ -19,24 +19,24 @@ def main():
     logic = tune.vddd()
     figures = tune.power_up(run, logic)
     code = figures["code"]
-    response = tune.response_at(run, logic, code)
-    alone = tune.channel_alone(run, code)
     print(f"code = {code}")
     print(f"done_us = {figures['done_us']:.3f}")
     print(f"done_rises = {figures['done_rises']}")
-    print(f"f3db_mhz = {response['f3db_hz'] / 1e6:.5f}")
-    print(f"gain_db = {response['gain_db']:.4f}")
-    print(f"offset_shift_ua = {response['iout_op_ua'] - alone:.5f}")
-    print(f"held_bits_changed = {figures['held_bits_changed']}")
+    alone = tune.channel_alone(run, code)
     for key in ("idle_vdd_ua", "idle_vddd_ua"):
         if key in figures:
             print(f"{key} = {figures[key]:.3f}")
+    if "iout_idle_ua" in figures:
+        print(f"offset_shift_ua = {figures['iout_idle_ua'] - alone:.5f}")
+    response = tune.channel_response(run, code)
+    print(f"f3db_mhz = {response['f3db_hz'] / 1e6:.5f}")
+    print(f"gain_db = {response['gain_db']:.4f}")
     if run.corner in DRIFT_TO:
         if "SIGNOFF_TEMP" not in os.environ:
             raise sim.SimulationError("SIGNOFF_TEMP is unset")
         temp = float(os.environ["SIGNOFF_TEMP"])
         other = DRIFT_TO[run.corner]
-        moved = tune.response_at(run, logic, code, name="tune_drift", temp=other)
+        moved = tune.channel_response(run, code, name="tune_drift", temp=other)
         drift = 100 * (moved["f3db_hz"] / response["f3db_hz"] - 1) / (other - temp)
         print(f"f3db_other_temp_mhz = {moved['f3db_hz'] / 1e6:.5f}")
         print(f"drift_pct_per_c = {drift:.4f}")

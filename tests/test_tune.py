@@ -112,39 +112,3 @@ def test_edges_during_a_supply_ramp_are_not_counted():
              + np.where(time > 6e-6, 1.2, 0.0)}
     edges = tune.powered_edges(time, waves, "v(done)", 1.2, 3.3)
     assert edges == pytest.approx([6e-6], abs=2e-8)
-
-
-# operating-point start from a raw file
-
-RAW = """Title: settle
-Plotname: Transient Analysis
-No. Variables: 4
-No. Points: 2
-Variables:
-\t0\ttime\ttime
-\t1\tv(vdd)\tvoltage
-\t2\tv(xdut.xhq.z1)\tvoltage
-\t3\tv(xtune.xsns.x)\tvoltage
-Values:
- 0\t9.9e-06
-\t3.3
-\t1.60
-\t1.70
- 1\t1e-05
-\t3.3
-\t1.65
-\t1.75
-"""
-
-
-def test_nodesets_take_the_last_point_of_subcircuit_nets(tmp_path):
-    path = tmp_path / "settle.raw"
-    path.write_text(RAW)
-    assert tune.nodeset_lines(path) == [".nodeset v(xdut.xhq.z1)=1.65", ".nodeset v(xtune.xsns.x)=1.75"]
-
-
-def test_truncated_raw_file_fails(tmp_path):
-    path = tmp_path / "settle.raw"
-    path.write_text(RAW.rsplit("\t1.75", 1)[0])
-    with pytest.raises(measure.MeasureError):
-        tune.nodeset_lines(path)

@@ -33,7 +33,7 @@ def run_case(args, name):
     logic = float(sim.corner_params(corner)["vddd"])
     figures = tune.case(run, logic, name)
     if "code" in figures:
-        figures["f3db_mhz"] = tune.response_at(run, logic, figures["code"], name=f"{name}_ac")["f3db_hz"] / 1e6
+        figures["f3db_mhz"] = tune.channel_response(run, figures["code"], name=f"{name}_ac")["f3db_hz"] / 1e6
     return figures
 
 

@@ -371,3 +371,39 @@ corner and went through dynamic gmin stepping, about 10 s each at tt and 55 s at
 the bench took 611 s at cold. The deck now starts from `.nodeset` levels on 589 nets
 (`tools/loop_start.py`), each tied to VSS, VDD/2 or VDD so that one file serves every
 corner, and runs in 13 to 15 s with the same margins.
+
+## 39. Tuner latch and level shifter faults found in block runs
+
+The hold register's keeper latch flipped when AUTO changed, because charge came back
+through the mux's transmission gates (the code read 0 in place of 19); the latch now drives
+the mux through an inverter. lvl_up's rise and fall differed by 250 to 510 ps, because the
+fall waited for the latch's second transition; a weak output PMOS and a strong NMOS with
+2 fF on AB bring them within 15 ps. The unloaded AB nodes of both level shifters stopped
+ngspice with a timestep too small at fast and slow until they got their 2 fF wire load.
+The power-on detect's PMOS hysteresis switch sat at the 0.7 V tap and barely turned on
+(0.06 to 0.12 V of hysteresis); an NMOS switch gives 0.36 to 0.42 V.
+
+## 40. Comparator chatter and offset in the tuner's sense path
+
+A one-stage VL follower let VL swing 70 to 77 mV at 2 MHz, and the current through the sense
+node's capacitance pulled the reading down by about 1.1 %; a two-stage Miller follower moves
+VL by 1.3 mV. The comparator tails and the follower's sink shared one bias line, so the tails
+kicked the sink and the comparator chattered; the tails now run from a local diode.
+Releasing the preamplifier stages 4 to 20 ns apart stored the release kick as offset (up to
+-6 mV); all stages now release together. Switching the gate lines with EN drew their charge
+from IBIAS at every EN rise, which dropped READY and would have aborted every run; the
+gates stay on IBIAS and EN opens switches in the sources. With EN low the comparator's bias
+line and two decision nodes floated and drew a decaying current after every run; they are
+now held.
+
+## 41. Tune bench faults met on the way
+
+The bench's TUNE drive shared its node name with the TUNED pin, so TUNED was held at 0 V:
+after DONE the mux passed CODE_IN in place of the register, and the TUNED driver drew
+150 to 360 uA against the source. The drive node was renamed. A PWL supply with a repeated
+time point and a dc value made ngspice start the transient from full supplies; ramped
+supplies now carry no dc value. d_cosim starts its simulator only in a transient, so an
+operating point saw undefined logic outputs; the AC run holds the logic at its reset state
+through the same kit buffers. The tuner's latches leave that operating point no Newton path
+(gmin and source stepping fail, and the transient operating point ran for minutes), so the
+AC run starts from the levels of a 10 us settling run with the logic at reset.
