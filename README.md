@@ -5,26 +5,43 @@ the current of a passive mixer at a low-impedance input and delivers the filtere
 to the next stage from a high-impedance output, with unity gain and a 2 MHz corner. One
 instance serves each of the I and Q channels. The filter is two cascaded Z-copy current
 follower transconductance amplifier (ZC-CFTA) biquads with Q of 0.54 and 1.31, each built
-from two ZC-CFTAs and two grounded MIM capacitors. A static 5-bit code on pins sets the OTA
-tail currents through a binary-weighted mirror DAC, and so tunes f0. The design uses the
-kit's sg13_hv devices on one supply of 3.0 to 3.6 V, from -20 to 85 C.
+from two ZC-CFTAs and two grounded MIM capacitors. A 5-bit code sets the OTA tail currents
+through a binary-weighted mirror DAC, and so tunes f0. The design uses the kit's sg13_hv
+devices on one supply of 3.0 to 3.6 V, from -20 to 85 C.
+
+The code comes from the companion block bbf_tune, which tunes the I channel itself at
+power-up and on request and holds the result on VDD for both channels. It injects a square
+wave of test current into the I channel, senses the output on a resistor, and a
+successive-approximation search keeps the largest code whose 2 MHz peak lies below 0.925 of
+a reference step taken at code 31. Its logic runs on a second supply VDDD of 1.2 V.
 
 ## 1. Block diagram
 
-The channel is built as shown below.
+The channel and the tuning loop are built as shown below.
 
 ```
-             VREF   IBIAS  CODE[4:0]
-               |      |       |
-               |   +--+-------+-------------------------------------+
-               |   | bias_dac: IT1..IT4 = 0.816 uA x (27 + code),     |
-               |   |           IC1..IC4 = 7.5, 7.5, 5, 5 uA (fixed)   |
-               |   +----+--------------------+------------------------+
+                                        CLKREF 16 MHz, RESETN, TUNE (VDDD 1.2 V)
+                                                  |
+                  +-------------------------------v---------------------------+
+                  | bbf_tune  tune_sar (SystemVerilog, VDDD) -> lvl_up x 13    |
+                  |           tune_inj: +-10 uA square wave, steered          |
+                  |           tune_sense: R_S 10k, VL follower, comparator    |
+                  |           tune_por: VDD and IBIAS -> READY                |
+                  |           tune_hold: code register, TUNED, mux (VDD)      |
+                  +--+--------------------+------------------------+--------+-+
+                     | test current        | TCODE[4:0] (both      | IOUT_I  | OUT_I
+                     v                     v channels)             ^         v
+             VREF   IIN_I  IBIAS    CODE[4:0]                      |     next stage
+               |      |      |         |                           |
+               |   +--+------+---------+-------------------------------------+
+               |   | bias_dac: IT1..IT4 = 0.816 uA x (27 + code),            |
+               |   |           IC1..IC4 = 7.5, 7.5, 5, 5 uA (fixed)          |
+               |   +----+--------------------+--------------------------------+
   mixer        |        | IT1,2 IC1,2        | IT3,4 IC3,4
   Norton  IIN  v   +----v-------------+  +---v--------------+     IOUT
-  5k || 5p --->+-->| biquad_lq        |->| biquad_hq        |------> next stage
-                   | Q = 0.54         |  | Q = 1.31, drawn  |        (200 ohm + 1 pF)
-                   | 2 x zc_cfta      |  | 2 x zc_cfta      |
+  5k || 5p --->+-->| biquad_lq        |->| biquad_hq        |------> bbf_tune IOUT_I
+                   | Q = 0.54         |  | Q = 1.31, drawn  |        (OUT_I to the next
+                   | 2 x zc_cfta      |  | 2 x zc_cfta      |         stage, 200 ohm + 1 pF)
                    | C1 7.5p C2 45.8p |  | C1 26.3p C2 17.6p|
                    +------------------+  +------------------+
    zc_cfta = cf (regulated common-gate current follower, inverting)
@@ -44,7 +61,28 @@ The pins of the top cell `bbf` are listed below.
 | CODE0..CODE4 | input | static tuning code, CMOS levels, CODE0 the LSB |
 | VDD, VSS | supply | 3.0 to 3.6 V |
 
-The default code is 12.
+The default code is 12. The pins of `bbf_tune` are listed below.
+
+| Pin | Direction | Function |
+| --- | --- | --- |
+| CLKREF | input | 16 MHz reference clock, VDDD levels |
+| RESETN | input | reset of the logic, active low, VDDD levels |
+| TUNE | input | a rising edge starts a run, VDDD levels |
+| DONE, BUSY | output | the last run has finished, a run is in progress (trial codes reach both channels) |
+| TUNED | output | the result register holds a code, VDD levels |
+| AUTO | input | high: the channels take the tuned code, low: CODE_IN |
+| CODE_IN0..4 | input | code used while AUTO is low or before the first run, VDD levels |
+| TCODE0..4 | output | code to the CODE pins of both channels |
+| IIN_I | output | test current into the I channel's IIN during a run |
+| IOUT_I, IOUT_Q | input | outputs of the I and Q channels |
+| OUT_I, OUT_Q | output | the channels' outputs to the next stage, through equal series switches |
+| IBIAS | input | the tuner's own bias current, 10 uA into the pin |
+| VREF | input | VDD/2 reference, gates only |
+| VDD, VDDD, VSS | supply | 3.0 to 3.6 V, 1.08 to 1.32 V |
+
+The held code follows the temperature of the run. At a fixed code f-3dB falls by about
+0.13 % per degree, so the receiver must run TUNE again, between packets, whenever the die
+temperature has moved by more than 20 C since the last run.
 
 ## 3. Results
 
@@ -98,9 +136,11 @@ stretch goal and gates nothing. Between two channels, mismatch gives a gain diff
 
 ## 4. Use
 
-Set-up needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Magic, Python 3.11 with the packages of
-`requirements.txt`, KLayout's Python module (`$PYTHON_EXE`), and `signoff`, the project's sign-off command. Only a run whose last line
-is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the pending
+Set-up needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice with its XSPICE code models and
+Icarus bridge (d_cosim, `ivlng`), Icarus Verilog 13, Magic, Yosys, OpenROAD with OpenSTA and
+the stock OpenROAD flow under `$FLOW_HOME`, Python 3.11 with the packages of
+`requirements.txt`, KLayout's Python module (`$PYTHON_EXE`), and `signoff`, the project's
+sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the pending
 list `signoff/pending`.
 
 | Command | What it does |
@@ -112,6 +152,11 @@ list `signoff/pending`.
 | `make rules` | LU.b and wide-line spacing measured on the built layout (`tools/layout_rules.py`) |
 | `make extract` | the layout and its extracted netlist into `build/extract/` |
 | `make plots` | I/Q match, datasheet curves, the model report and the model's shape analysis on the extracted section of `make extract` (`SECTION=NETLIST` names another) |
+| `make readings` | the tuning detector's reading against the code at every corner and the crossed passives (`doc/readings.md`), and the logic bench's corner tables in `tests/cases/` |
+| `make logic` | the tuning logic's self-checking bench and reset test in Icarus |
+| `make flow` | the tuning logic through the kit's stock OpenROAD flow into `build/flow/`, with the slack at slow and fast |
+| `make thd-mismatch` | THD at fast over 20 mismatch samples (`doc/thd_mismatch.md`) |
+| `make start`, `make loop-start` | the operating-point starts of the `ac` and `idle` decks and of the `loop` deck, after a cell or layout change |
 
 `make check` is the test command that CI runs (`.ci/run`).
 
@@ -119,11 +164,13 @@ list `signoff/pending`.
 
 | Folder | Content |
 | --- | --- |
-| `cells/` | one hand-written SPICE subcircuit per block |
+| `cells/` | one hand-written SPICE subcircuit per block, the channel's and the tuner's |
+| `rtl/` | the tuning logic in SystemVerilog |
+| `flow/` | the stock OpenROAD flow's settings and constraints for the tuning logic |
 | `layout/` | the Magic Tcl script that draws biquad_hq |
 | `benches/` | sign-off benches (ngspice decks and Python command benches) and block records |
 | `bbf/` | measurement code, block runs, the channel model and ngspice runs for the command benches |
 | `tools/` | design runs outside sign-off (corner runs, fits, crossings, curves, I/Q match, model report) |
 | `signoff/` | configuration, locked limits and the pending list |
-| `tests/` | tests of the measurement code, planted faults |
+| `tests/` | tests of the measurement code, the logic's testbenches, planted faults, the detector tables in `tests/cases/` |
 | `doc/` | datasheet, design review, failures |
