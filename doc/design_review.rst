@@ -242,7 +242,8 @@ the bench or run that covers it.
      - The comparator now sees the I channel's sense node against the reference
        high level that its own auto-zero stores, with the reference current at
        K = 37/40 of the test current, so one threshold serves the whole search.
-     - ``tune`` (row loop_f3db at every corner); ``logic`` (end codes 0 and 31);
+     - ``tune`` (row loop_f3db at every corner, met at tt, fast and cold and missed
+       at slow, where the comparator trips early); ``logic`` (end codes 0 and 31);
        the detector block deck ``benches/block/tune_sense.sp``.
    * - R16
      - A successive-approximation search truncates, so a threshold on the target
@@ -282,8 +283,8 @@ the bench or run that covers it.
        best-case passives.
      - serious
      - The loop tunes the I channel itself at 2 MHz.
-     - ``tune`` (row loop_f3db at every corner); ``doc/readings.md`` at the crossed
-       passives.
+     - ``tune`` (row loop_f3db at every corner, missed at slow); ``doc/readings.md``
+       at the crossed passives. The loop itself was not run at the crossings.
    * - R21
      - A replica at four times the area is not the channel's OTA.
      - serious
@@ -295,7 +296,8 @@ the bench or run that covers it.
      - serious
      - READY needs VDD's power-on detect and a sensed IBIAS mirror current. The
        settling after EN is a counted wait inside the logic.
-     - ``tune_por.sp`` (READY with IBIAS absent); ``logic`` (counted settling).
+     - ``tune_por.sp`` (READY with IBIAS absent); ``logic`` (counted settling);
+       the whole-loop case bias_absent of ``make tune-cases``.
    * - R23
      - The tuned code was held only on VDDD, and trial codes reached the channels
        unannounced.
@@ -303,7 +305,7 @@ the bench or run that covers it.
      - Result register, TUNED and the code mux sit on VDD, cleared only by VDD's
        power-on detect. BUSY marks a run.
      - ``tune_hold.sp`` (load, clear, mux); ``tune_sar_cosim.sp`` (outputs with
-       VDDD removed).
+       VDDD removed); the whole-loop case vddd_off of ``make tune-cases``.
    * - R24
      - The -180 degree point lies 6 to 8.5 % below f-3dB, because the forward
        delay of four integrators adds 13 to 19 degrees at 2 MHz.
@@ -331,7 +333,8 @@ the bench or run that covers it.
      - lvl_down had no defined output without VDD, so an absent VDD read as ready.
      - moderate
      - A pull-down on the lvl_down input and an even number of inversions.
-     - ``lvl_down.sp`` (VDD absent).
+     - ``lvl_down.sp`` (VDD absent). The whole-loop case vdd_late of ``make
+       tune-cases`` is built but was not run.
    * - R28
      - A fixed sample phase does not rise with the code. At fast the loop ended on
        code 31.

@@ -407,3 +407,16 @@ operating point saw undefined logic outputs; the AC run holds the logic at its r
 through the same kit buffers. The tuner's latches leave that operating point no Newton path
 (gmin and source stepping fail, and the transient operating point ran for minutes), so the
 AC run starts from the levels of a 10 us settling run with the logic at reset.
+
+## 42. Dump steering into the sensed VL set the detector at slow
+
+The tuning loop chose code 18 at slow in place of 27. tune_inj steers its unused source into
+VL, where R_S and the comparator's reference capacitor return, so at every TP edge the
+current into VL reverses by about 20 uA and the VL follower cannot hold it: VL falls 72 to
+75 mV on the rise and rises 55 mV on the fall. The reference side follows VL at once while
+the sense node lags through R_S and its capacitance, so the comparator input spikes by
++49 mV for about 3 ns. At slow the rising edge comes about 60 ns after the response's peak,
+while the sense level is still high, and the spike set the latch at codes 20 and 24, whose
+readings lie well below K. At cold the edge lands far below the peak and the spike stays
+short of the trip. A design run at slow with the dump on a VREF follower of its own kept VL
+within 3 mV and decided codes 16 and 24 right. The fix is not yet in the cells.
