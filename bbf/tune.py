@@ -319,13 +319,17 @@ CASES = {
 }
 
 
-def case(run, logic_supply, name):
+def case(run, logic_supply, name, reuse=False):
     """Figures of one case: runs started and finished, the code that the channels
-    see before the first run and at the end, and DONE against the later supply."""
+    see before the first run and at the end, and DONE against the later supply.
+    reuse reads the waves of an earlier run of the case in the same folder."""
     if name not in CASES:
         raise sim.SimulationError(f"no tuning case {name!r}; cases: {', '.join(CASES)}")
     entry = CASES[name]
-    time, waves = transient(run, logic_supply, entry["stop"], name, **entry["options"])
+    if reuse:
+        time, waves = read_waves(sim.require_file(run.folder / f"{name}_waves", "earlier run's waves"))
+    else:
+        time, waves = transient(run, logic_supply, entry["stop"], name, **entry["options"])
     vdd_level = float(waves["v(vdd)"][-1])
     busy = powered_edges(time, waves, "v(busy)", logic_supply, vdd_level)
     done = powered_edges(time, waves, "v(done)", logic_supply, vdd_level)

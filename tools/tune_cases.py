@@ -31,7 +31,7 @@ def run_case(args, name):
     corner, _ = CORNERS[name]
     run = sim.Local(corner, args.out / name, cells=args.cells)
     logic = float(sim.corner_params(corner)["vddd"])
-    figures = tune.case(run, logic, name)
+    figures = tune.case(run, logic, name, reuse=args.reuse)
     if "code" in figures:
         figures["f3db_mhz"] = tune.channel_response(run, figures["code"], name=f"{name}_ac")["f3db_hz"] / 1e6
     return figures
@@ -47,6 +47,8 @@ def write_doc(results, command):
         rows.append(f"| {name} | {corner} | {figures['busy_rises']} | {figures['done_rises']} | "
                     f"{figures['code_before_run']} | {done} | {code} | {f3db} | {figures['code_at_end']} |")
     reasons = [f"- {name} at {CORNERS[name][0]}: {CORNERS[name][1]}." for name in results]
+    missing = [name for name in CORNERS if name not in results]
+    not_run = f"The cases {', '.join(missing)} were not run for this record." if missing else "Every case was run."
     DOC.write_text(f"""# Tuning loop cases
 
 Each case below is one transient of the I channel with bbf_tune from both supplies at zero,
@@ -56,6 +58,8 @@ the tuned code after DONE. The cases are vdd_late (VDD {tune.SUPPLY_DELAY_S * 1e
 after VDDD), vddd_late (VDDD {tune.SUPPLY_DELAY_S * 1e6:g} us after VDD), tune_repeat (TUNE
 at {tune.TUNE_AT_S * 1e6:g} us, during the power-up run), vddd_off (VDDD removed after DONE)
 and bias_absent (no IBIAS for the tuner or the channel).
+
+{not_run}
 
 ## 1. Results
 
@@ -79,6 +83,7 @@ def main():
     parser.add_argument("--cases", nargs="+", default=list(CORNERS), choices=list(CORNERS))
     parser.add_argument("--out", type=pathlib.Path, default=sim.ROOT / "build" / "tune_cases")
     parser.add_argument("--jobs", type=jobs_option, default=2)
+    parser.add_argument("--reuse", action="store_true", help="read the waves of an earlier run in --out")
     args = parser.parse_args()
     args.cells = section_cells(args.section_netlist, args.out / "cells")
     command = command_line()
