@@ -161,7 +161,7 @@ def run_deck(folder, name, title, body):
     deck.write_text(title + "\n" + "\n".join(body) + "\n.end\n")
     try:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                                text=True, timeout=3600)
+                                text=True, timeout=5400)
     except FileNotFoundError:
         raise SimulationError("ngspice not found on PATH") from None
     except subprocess.TimeoutExpired:
