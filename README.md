@@ -86,53 +86,70 @@ temperature has moved by more than 20 C since the last run.
 
 ## 3. Results
 
-The figures below come from `signoff run signoff/bbf.toml` on the cells of commit 1777b09 (run folder
-build/signoff/bbf), with the transistor schematics of cf, bota, bias_dac and biquad_lq
-carrying wire loads set from the extraction, and the extracted layout of biquad_hq
-(capacitance only). The model rows come from the bench `model` of the same run, whose model
-is built from block runs at each corner. The datasheet in `doc/datasheet.md` gives every
-corner.
+The figures below come from `signoff run signoff/bbf.toml` on the cells of commit 7c0acc7
+(run folder build/signoff/bbf of a clean clone, the run of `.ci/run`), with the transistor
+schematics of cf, bota, bias_dac, biquad_lq and the tuner's cells carrying estimated wire
+loads, the extracted layout of biquad_hq (capacitance only), and the tuning logic through
+d_cosim. The model rows come from the bench `model` of the same run, whose model is built
+from block runs at each corner. The datasheet in `doc/datasheet.md` gives every corner.
 
 The summary below gives the worst corner of each row, all from that run.
 
 | Row | Bench | From | Limit | Result | Worst at |
 | --- | --- | --- | --- | --- | --- |
-| -3 dB frequency, default code 12 | `ac` | transistors, Q = 1.31 section extracted | 1.8 to 2.2 MHz | 1.997 MHz | tt |
-| -3 dB frequency, chosen code | `trim` | transistors, Q = 1.31 section extracted | 1.84 to 2.16 MHz | 1.991 to 2.006 MHz | fast (code 2), slow (code 27) |
-| Passband gain at 100 kHz | `trim` | transistors, Q = 1.31 section extracted | +-0.5 dB | -0.013 dB | tt |
+| -3 dB frequency, default code 12 | `ac` | transistors, Q = 1.31 section extracted | 1.8 to 2.2 MHz | 1.994 MHz | tt |
+| -3 dB frequency, chosen code | `trim` | transistors, Q = 1.31 section extracted | 1.84 to 2.16 MHz | 1.981 to 2.005 MHz | fast (code 2), slow (code 27) |
+| Passband gain at 100 kHz | `trim` | transistors, Q = 1.31 section extracted | +-0.5 dB | -0.013 dB | fast |
 | Attenuation at 8 MHz, section extracted | `trim` | transistors, Q = 1.31 section extracted | at least 35 dB | 47.2 dB | cold |
-| Largest code step | `codes` | transistors, Q = 1.31 section extracted | at most 3 % | 2.79 % | cold |
-| f-3dB at code 0 and at code 31 (project rows) | `codes` | transistors, Q = 1.31 section extracted | at most 1.90 MHz, at least 2.10 MHz | 1.886 MHz, 2.108 MHz | fast, slow |
-| THD at 200 kHz, 20 uA peak | `thd` | transistors, Q = 1.31 section extracted | at most 1 % | 0.9998 % | fast |
-| Output offset, mean +- 3 sigma of 40 samples | `idle` | transistors, Q = 1.31 section extracted | +-2.5 uA | -1.41 to +0.96 uA | tt |
-| Output offset at slow, fast, cold (project row) | `idle` | transistors, Q = 1.31 section extracted | +-2.5 uA | -1.53 to +1.10 uA | fast |
-| Output offset, nominal devices (project row) | `idle` | transistors, Q = 1.31 section extracted | +-0.3 uA | -0.182 uA | cold |
-| f-3dB spread, sigma over mean, 40 samples | `ac` | transistors, Q = 1.31 section extracted | at most 2 % | 0.43 % | tt |
-| f-3dB spread for I/Q match (project row) | `ac` | transistors, Q = 1.31 section extracted | at most 0.5 % | 0.43 % | tt |
+| Largest code step | `codes` | transistors, Q = 1.31 section extracted | at most 3 % | 2.85 % | fast |
+| f-3dB at code 0 and at code 31 (project rows) | `codes` | transistors, Q = 1.31 section extracted | at most 1.90 MHz, at least 2.10 MHz | 1.875 MHz, 2.108 MHz | fast, slow |
+| THD at 200 kHz, 20 uA peak | `thd` | transistors, Q = 1.31 section extracted | at most 1 % | 0.347 % | fast |
+| Output offset, mean +- 3 sigma of 40 samples | `idle` | transistors, Q = 1.31 section extracted | +-2.5 uA | -1.71 to +1.46 uA | tt |
+| Output offset at slow, fast, cold (project row) | `idle` | transistors, Q = 1.31 section extracted | +-2.5 uA | -1.86 to +1.68 uA | fast |
+| Output offset, nominal devices (project row) | `idle` | transistors, Q = 1.31 section extracted | +-0.3 uA | -0.168 uA | cold |
+| f-3dB spread, sigma over mean, 40 samples | `ac` | transistors, Q = 1.31 section extracted | at most 2 % | 0.44 % | tt |
+| f-3dB spread for I/Q match (project row) | `ac` | transistors, Q = 1.31 section extracted | at most 0.5 % | 0.44 % | tt |
 | Supply current | `idle` | transistors, Q = 1.31 section extracted | at most 2.4 mA | 1.517 mA | tt |
 | Follower loop phase margin, mixer 5 and 20 pF | `loop` | transistors, Q = 1.31 section extracted | at least 45 deg | 54.3 deg | fast |
-| Power-up settling | `powerup` | transistors, Q = 1.31 section extracted | at most 20 us | 5.90 us | slow |
-| Passband peak (project row) | `ac` | transistors, Q = 1.31 section extracted | at most 0.5 dB | 0.309 dB | fast |
-| Passband against the prototype, 0.1 to 0.9 x f-3dB (project row) | `trim` | transistors, Q = 1.31 section extracted | +-0.5 dB | 0.480 dB | slow |
-| Shape at 2 x f-3dB against the prototype (project row) | `trim` | transistors, Q = 1.31 section extracted | +-1 dB | 0.928 dB | cold |
+| Power-up settling | `powerup` | transistors, Q = 1.31 section extracted | at most 20 us | 5.89 us | slow |
+| Passband peak (project row) | `ac` | transistors, Q = 1.31 section extracted | at most 0.5 dB | 0.295 dB | fast |
+| Passband against the prototype, 0.1 to 0.9 x f-3dB (project row) | `trim` | transistors, Q = 1.31 section extracted | +-0.5 dB | 0.477 dB | slow |
+| Shape at 2 x f-3dB against the prototype (project row) | `trim` | transistors, Q = 1.31 section extracted | +-1 dB | 0.935 dB | cold |
 | Shape at 4 x f-3dB against the prototype (project row) | `trim` | transistors, Q = 1.31 section extracted | +-1 dB | -1.36 dB, missed | slow |
 | Highest response from 2 x f-3dB to 100 MHz, code 31 (project row) | `codes` | transistors, Q = 1.31 section extracted | at most -20 dB | -23.5 dB | cold |
 | Tone after power-up (project row) | `powerup` | transistors, Q = 1.31 section extracted | +-0.5 dB | -0.023 dB | slow |
 | Output after power-up against the operating point (project row) | `powerup` | transistors, Q = 1.31 section extracted | +-0.1 uA | below 0.0001 uA | every corner |
-| Supply after power-up against the operating point (project row) | `powerup` | transistors, Q = 1.31 section extracted | +-5 % | 0.0003 % | fast |
-| Model against transistors, f-3dB at code 12 | `model` | model against transistors, section extracted | +-3 % | +0.15 to +1.06 % | slow |
+| Supply after power-up against the operating point (project row) | `powerup` | transistors, Q = 1.31 section extracted | +-5 % | 0.0002 % | slow |
+| Model against transistors, f-3dB at code 12 | `model` | model against transistors, section extracted | +-3 % | +0.13 to +1.04 % | slow |
 | Model passband gain at 100 kHz (project row) | `model` | model | +-0.5 dB | -0.025 dB | slow |
 | Dynamic range (stretch, model) | `model` | model | at least 60 dB | 55.8 to 57.2 dB, missed | slow |
+| -3 dB frequency at the tuning loop's code | `tune` | transistors, Q = 1.31 section extracted, tuner cells, logic through d_cosim | 1.84 to 2.16 MHz | 1.759 MHz at slow (code 18), missed | slow |
+| Start-up to DONE | `tune` | as above | at most 60 us | 41.96 us | slow |
+| Tuner supply from VDD after DONE (project row) | `tune` | as above | at most 20 uA | 5.56 uA | slow |
+| Channel output with the idle tuner against the channel alone (project row) | `tune` | as above | +-0.1 uA | 0.0001 uA | slow |
+| Drift of f-3dB at the held code (project row) | `tune` | transistors, Q = 1.31 section extracted | +-0.17 %/C | -0.146 %/C | slow |
+| VL follower phase margin | `tune_loop` | transistors, tuner cells | at least 45 deg | 50.8 deg | fast |
+| Detector reading's rise and margin over K (project rows) | `codes` | transistors, Q = 1.31 section extracted | at least 0.003 each | 0.0178 and 0.0343 | slow, cold |
+| Logic testbench failures, reset unknowns | `logic`, `logic_reset` | Icarus | 0 | 0 and 0 | |
+| Flow violations, slack at slow and fast with 5 % derate | `flow` | routed logic, OpenSTA | 0, at least 0 ns | 0, 0.629 ns and 0.233 ns | fast |
 
-The run ended SIGNOFF OPEN: the 4 x shape row misses at slow and stands on the pending list
+The `tune` bench's runs at tt, fast and cold had not finished in that clean-clone run when
+this page was written (each is a 52 us transient of about 50 CPU minutes), so the loop's rows
+above give slow alone. Design runs of the same loop before the last comparator change
+(extracted section, 76 us) ended on codes 12, 2 and 17 at tt, fast and cold, the codes that
+the detector's readings call for, with DONE at 41.4 to 42.7 us.
+
+The run ended SIGNOFF OPEN. The 4 x shape row misses at slow and stands on the pending list
 with five recorded techniques, because the integrator delay still moves over the corners
-more than one set of capacitors can follow. The THD row is met at fast with no margin. The
-drawn section alone (`signoff run signoff/biquad_hq.toml`, extracted) ends SIGNOFF PASS,
-with a passband gain of 0.013 to 0.029 dB over the four corners (row section_gain) on
-0.689 mm2. The crossing runs are tabled in `doc/crossings.md`. The dynamic-range row is a
-stretch goal and gates nothing. Between two channels, mismatch gives a gain difference of
-0.11 dB and a phase difference of 0.94 deg (1 sigma) at 1.9 MHz (`tools/iq_match.py`, tt,
-40 seeds).
+more than one set of capacitors can follow. The tuning loop misses its f-3dB row at slow,
+where the dump current of its test source disturbs the comparator (datasheet, section 10),
+and stands on the pending list with the fix shown in a design run. The THD row now has
+margin at fast after the OTA's NMOS cascode repair. The drawn section alone (`signoff run
+signoff/biquad_hq.toml`, extracted) ends SIGNOFF PASS on 0.689 mm2. The crossing runs are
+tabled in `doc/crossings.md`. The dynamic-range row is a stretch goal and gates nothing.
+Between two channels, mismatch gives a gain difference of 0.11 dB and a phase difference of
+0.94 deg (1 sigma) at 1.9 MHz on the release 2 cells (`tools/iq_match.py`, tt, 40 seeds;
+not rerun on the repaired OTA).
 
 ## 4. Use
 

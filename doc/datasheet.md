@@ -6,7 +6,9 @@ bbf is a current-mode fourth-order Butterworth low-pass filter for the baseband 
 direct-conversion receiver on IHP SG13G2. It takes a passive mixer's current at a
 low-impedance input held at VREF and returns the filtered current from a high-impedance
 output with unity gain. The -3 dB frequency is 2 MHz, set by a static 5-bit code. One
-instance serves each of the I and Q channels, and the same code drives both.
+instance serves each of the I and Q channels, and the same code drives both. That code comes
+from the companion block bbf_tune, which tunes the I channel itself at power-up and on
+request and holds the result on VDD (section 10).
 
 The Q = 1.31 section is drawn. Unless a table says otherwise, the channel's figures come from
 its extracted layout (capacitance only) together with the transistor schematics of the other
@@ -92,40 +94,44 @@ from VDD/2 through 1 kohm, and each code pin is driven through 1 kohm.
 ## 5. Electrical characteristics
 
 The table below gives each row at every corner with its limit and its margin at the worst
-corner, from `signoff run signoff/bbf.toml` on the cells of commit 1777b09 (run folder build/signoff/bbf,
-tables in its spec/ folder), with the Q = 1.31 section extracted and the other blocks as
-schematics. The trim search chose codes 12, 27, 2 and 17 at tt, slow, fast and cold. The
-mismatch rows draw the same 40 seeds at each corner. Blank cells are corners where the row
-is not judged.
+corner, from `signoff run signoff/bbf.toml` on the cells of commit 7c0acc7 (run folder
+build/signoff/bbf of a clean clone, tables in its spec/ folder), with the Q = 1.31 section
+extracted and the other blocks as schematics. The trim search chose codes 12, 27, 2 and 17
+at tt, slow, fast and cold. The mismatch rows draw the same 40 seeds at each corner. Blank
+cells are corners where the row is not judged.
 
 | Row | Limit | tt | slow | fast | cold | Margin |
 | --- | --- | --- | --- | --- | --- | --- |
-| f-3dB, default code (MHz) | 1.8 to 2.2 | 1.9970 |  |  |  | 0.1970 |
-| f-3dB, chosen code (MHz) | 1.84 to 2.16 | 1.9970 | 2.0057 | 1.9910 | 1.9981 | 0.1510 |
-| Gain at 100 kHz, chosen code (dB) | +-0.5 | -0.013 | -0.013 | -0.012 | -0.012 | 0.487 |
+| f-3dB, default code (MHz) | 1.8 to 2.2 | 1.9943 |  |  |  | 0.1943 |
+| f-3dB, chosen code (MHz) | 1.84 to 2.16 | 1.9943 | 2.0051 | 1.9813 | 1.9972 | 0.1413 |
+| Gain at 100 kHz, chosen code (dB) | +-0.5 | -0.013 | -0.013 | -0.013 | -0.012 | 0.487 |
 | Attenuation at 8 MHz, chosen code (dB) | at least 35 | 48.6 | 49.4 | 47.7 | 47.2 | 12.2 |
-| Largest code step (%) | at most 3 | 2.71 | 2.72 | 2.74 | 2.79 | 0.21 |
-| f-3dB at code 0 (MHz) | at most 1.90 | 1.516 | 1.204 | 1.886 | 1.402 | 0.014 |
-| f-3dB at code 31 (MHz) | at least 2.10 | 2.666 | 2.108 | 3.332 | 2.421 | 0.008 |
-| THD at 200 kHz, 20 uA peak (%) | at most 1 | 0.1856 | 0.1188 | 0.9998 | 0.1319 | 0.0002 |
-| Offset, mean - 3 sigma and + 3 sigma (uA) | +-2.5 | -1.41, +0.96 | -1.30, +0.85 | -1.53, +1.10 | -1.43, +0.88 | 0.97 |
-| Offset, nominal devices (uA) | +-0.3 | -0.128 | -0.141 | -0.111 | -0.182 | 0.118 |
-| f-3dB spread, sigma over mean, 40 samples | at most 0.02 | 0.0043 |  |  |  | 0.0157 |
-| f-3dB spread for I/Q match, sigma over mean, 40 samples | at most 0.005 | 0.00427 |  |  |  | 0.00073 |
+| Largest code step (%) | at most 3 | 2.79 | 2.79 | 2.85 | 2.79 | 0.15 |
+| f-3dB at code 0 (MHz) | at most 1.90 | 1.508 | 1.199 | 1.875 | 1.399 | 0.025 |
+| f-3dB at code 31 (MHz) | at least 2.10 | 2.665 | 2.108 | 3.331 | 2.421 | 0.008 |
+| THD at 200 kHz, 20 uA peak (%) | at most 1 | 0.1663 | 0.1258 | 0.3465 | 0.1368 | 0.6535 |
+| Offset, mean - 3 sigma and + 3 sigma (uA) | +-2.5 | -1.71, +1.46 | -1.56, +1.26 | -1.86, +1.68 | -1.73, +1.33 | 0.64 |
+| Offset, nominal devices (uA) | +-0.3 | -0.085 | -0.113 | -0.050 | -0.168 | 0.132 |
+| f-3dB spread, sigma over mean, 40 samples | at most 0.02 | 0.0044 |  |  |  | 0.0156 |
+| f-3dB spread for I/Q match, sigma over mean, 40 samples | at most 0.005 | 0.00443 |  |  |  | 0.00057 |
 | Supply current (mA) | at most 2.4 | 1.517 |  |  |  | 0.883 |
 | Follower loop phase margin, mixer 5 and 20 pF (deg) | at least 45 | 59.5 | 62.9 | 54.3 | 60.4 | 9.3 |
-| Power-up settling (us) | at most 20 | 5.73 | 5.90 | 5.62 | 5.84 | 14.10 |
-| Passband peak, default code (dB) | at most 0.5 | 0.017 | 0.018 | 0.309 | 0.013 | 0.191 |
-| Passband against the prototype, 0.1 to 0.9 x f-3dB (dB) | +-0.5 | 0.393 | 0.480 | 0.370 | -0.323 | 0.020 |
-| Shape at 2 x f-3dB against the prototype (dB) | +-1 | 0.090 | -0.555 | 0.672 | 0.928 | 0.072 |
-| Shape at 4 x f-3dB against the prototype (dB) | +-1 | -0.415 | -1.360 | 0.655 | 0.970 | -0.360, missed |
+| Power-up settling (us) | at most 20 | 5.73 | 5.89 | 5.62 | 5.84 | 14.11 |
+| Passband peak, default code (dB) | at most 0.5 | 0.011 | 0.018 | 0.295 | 0.013 | 0.205 |
+| Passband against the prototype, 0.1 to 0.9 x f-3dB (dB) | +-0.5 | 0.382 | 0.477 | 0.344 | -0.325 | 0.023 |
+| Shape at 2 x f-3dB against the prototype (dB) | +-1 | 0.110 | -0.549 | 0.728 | 0.935 | 0.065 |
+| Shape at 4 x f-3dB against the prototype (dB) | +-1 | -0.384 | -1.356 | 0.750 | 0.979 | -0.356, missed |
 | Highest response from 2 x f-3dB to 100 MHz, code 31 (dB) | at most -20 | -24.82 | -24.77 | -25.03 | -23.54 | 3.54 |
 | Tone after power-up (dB) | +-0.5 | -0.014 | -0.023 | -0.009 | -0.016 | 0.477 |
-| Output after power-up against the operating point (uA) | +-0.1 | -0.0000 | -0.0000 | -0.0000 | 0.0000 | 0.1000 |
-| Supply after power-up (%) | +-5 | 0.0000 | -0.0001 | -0.0003 | 0.0001 | 4.9997 |
-| Model against transistors, f-3dB at the default code (%) | +-3 | 0.57 | 1.06 | 0.15 | 0.80 | 1.94 |
+| Output after power-up against the operating point (uA) | +-0.1 | -0.0000 | 0.0000 | -0.0000 | 0.0000 | 0.1000 |
+| Supply after power-up (%) | +-5 | -0.0001 | 0.0002 | -0.0002 | 0.0001 | 4.9998 |
+| Model against transistors, f-3dB at the default code (%) | +-3 | 0.55 | 1.04 | 0.13 | 0.78 | 1.96 |
 | Model passband gain at 100 kHz (dB) | +-0.5 | -0.016 | -0.025 | -0.011 | -0.019 | 0.475 |
-| Dynamic range from the model (dB), stretch | at least 60 | 56.23 | 55.82 | 57.18 | 57.17 | -4.18, missed |
+| Dynamic range from the model (dB), stretch | at least 60 | 56.24 | 55.83 | 57.18 | 57.17 | -4.17, missed |
+| Detector reading's rise to the threshold (project row) | at least 0.003 | 0.0370 | 0.0178 | 0.0555 | 0.0297 | 0.0148 |
+| Detector reading over K two codes and more above the chosen one (project row) | at least 0.003 | 0.0501 | 0.0383 | 0.0662 | 0.0343 | 0.0313 |
+
+The tuning loop's rows are given in section 10.1.
 
 The offset at slow, fast and cold, the nominal offset, the spread for I/Q match, the passband
 and shape rows, the reach and stop-band rows at the code ends, the model's gain and the three
@@ -134,10 +140,9 @@ power-up rows are project rows. The offset breakdown by block and device group i
 `model` of the same run (section 8).
 
 The run ended SIGNOFF OPEN. The shape at 4 times f-3dB misses at slow and stands on the
-pending list as out of reach, with five records of different techniques (section 13), and
-the stretch row is missed. Every other row is met. The THD at fast, code 2, is met with no
-margin to spare (0.9998 %), because the OTA pair drawn at twice the area for the f-3dB
-spread moved its third-order cancellation (section 13).
+pending list as out of reach, with five records of different techniques (section 14), the
+tuning loop's f-3dB rows miss at slow (section 10.1), and the stretch row is missed. Every
+other row is met.
 
 Of the planted faults, the exchanged C1 and C2 of the Q = 1.31 section move f-3dB at the
 default code to 1.438 MHz (row f3db_default), the OTA's pair lead left out raises the passband
@@ -318,7 +323,123 @@ channel reads its shape about 0.7 dB lower at 4 times f-3dB.
 
 ![Layout of biquad_hq, drawn by tools/layout_png.py from build/layout/biquad_hq.gds](biquad_hq_layout.png)
 
-## 10. Block records at typical
+## 10. Tuning loop
+
+The companion block bbf_tune sets the code of both channels from a measurement of the I
+channel. During a run a square-wave test current of +-10 uA, steered from PMOS and NMOS
+sources that stay on, enters the I channel's IIN, and the channel's output is steered from
+OUT_I onto a 10 kohm rppd sense resistor returned to a local VREF follower. A reference step
+is taken first at code 31, where the channel is fastest, with the test current at 37 of its
+40 source units (K = 0.925) and a 250 kHz square wave. The comparator is auto-zeroed while
+its input capacitor follows the sense node during the high half of the reference, and the
+auto-zero opens at the end of the last CLKREF cycle of that half, so it stores the settled
+high level. Then each of five trial codes, MSB first, runs the test current at 2 MHz, and a
+latch behind the comparator records whether the sense node rose above the stored level
+within four periods. Because the 2 MHz response holds odd harmonics only, its peak and
+trough lie symmetrically about the DC level, and the sense node rises above the stored
+level exactly when its peak-to-trough exceeds K times the reference step. The offsets of the
+channel and the sense path cancel, and the decision does not depend on the channel's phase.
+The search keeps the largest code whose reading lies below K, which puts the result within
+half a code step of 2.028 MHz. The result is loaded into a register on VDD, which the
+channels keep until VDD's power-on detect clears it, so the held code does not depend on
+VDDD. The interface and the sequence are given in `doc/tuning_loop.md`.
+
+The logic (`rtl/tune_sar.sv`) runs from CLKREF on VDDD and reaches VDD through 13 level
+shifters, whose outputs stay low without VDDD. DEC and READY return through two level
+shifters with a pull-down on their input, so an absent VDD reads as not ready. READY needs
+VDD's power-on detect and the tuner's own IBIAS, and nothing else. A run takes 608 CLKREF
+cycles (38.0 us) and starts when READY rises after reset or on a rising edge of TUNE.
+
+### 10.1 Loop results
+
+The table below gives the tuning loop's figures at every corner from `signoff run
+signoff/bbf.toml` (bench `tune`), with the Q = 1.31 section extracted, the tuner's cells as
+transistors and the logic through d_cosim. Each run starts from both supplies at zero with
+RESETN and AUTO high and CODE_IN at 12, and ends after DONE. The f-3dB is read by an AC run
+of the channel on its own fixture at the code that the loop chose.
+
+| Figure | Limit | tt | slow | fast | cold |
+| --- | --- | --- | --- | --- | --- |
+| Code chosen by the loop |  | 12 * | 18 | 2 * | 17 * |
+| f-3dB at that code (MHz) | 1.84 to 2.16 |  | 1.7586 |  |  |
+| DONE after both supplies' ramp (us) | at most 60 | 41.75 * | 41.96 | 41.38 * | 42.69 * |
+| DONE rises in the run, project row | 1 |  | 1 |  |  |
+| Tuner supply from VDD after DONE (uA), project row | at most 20 |  | 5.56 |  |  |
+| Output with the idle tuner against the channel alone (uA), project row | +-0.1 |  | 0.0001 |  |  |
+| Drift of f-3dB at the held code (%/C), project row | +-0.17 |  | -0.146 |  |  |
+| f-3dB at the other end of the temperature range (MHz) |  |  | 2.0276 at -20 C |  |  |
+| VL follower phase margin (deg), bench `tune_loop` | at least 45 | 53.2 | 55.3 | 50.8 | 56.1 |
+
+The runs at tt, fast and cold had not finished in that clean-clone run when this page was
+written, because each takes about 50 CPU minutes. The figures marked * come from design runs
+of the same loop before the last change to the comparator's idle bias (extracted section, a
+76 us run, `bbf/tune.py` power_up), which read the code from the trial sequence on TCODE.
+
+In the design runs the loop chose the codes that the detector's readings call for at tt,
+fast and cold, which lie within 1 % of 2 MHz (`doc/readings.md`). At slow it chose code 18 in place of 27: the comparator
+read "above" at the trial codes 24 and 20, whose readings lie 12 and 25 % below K, so the
+effective threshold sat near 0.68 of the reference step. The loop's f-3dB row is therefore
+missed at slow and stands on the pending list while the cause is found. The held code
+drifts with temperature as the review expected, so the receiver must run TUNE again whenever
+the die temperature has moved by more than 20 C since the last run.
+
+### 10.2 Detector reading
+
+`doc/readings.md` gives the detector's reading of every code at every corner and at the
+crossed passives, computed from the transistor channel's complex response with the mixer
+network and an estimate of the injection on IIN (`make readings`). The reading rises from
+code 0 through the threshold at every case, and every code two or more above the chosen
+one reads at least 0.035 over K, so every decision of the search lies in order (project
+rows loop_reading_rise and loop_reading_above, from the `codes` bench). At fast the reading
+flattens near 1.34 above code 21 (2.9 MHz) and falls by 0.18 % over the last ten codes, far
+above K, where no decision is affected. The chosen codes of the record are 12, 27, 2 and 17
+at tt, slow, fast and cold (1.995, 2.005, 1.981 and 1.997 MHz), and 11 and 15 at the crossed
+passives. The channel's output admittance on the sense node has a negative conductance of
+1.8 uS at 2 MHz at tt (`doc/records/tuner_3_output_admittance.md`), which raises the sensed
+amplitude by about 1.8 % against the record's 0.45 pF estimate; the record does not carry it.
+
+### 10.3 Blocks of the tuner
+
+The block figures below come from design runs outside sign-off on the schematic
+(`python3 tools/blocksim.py DECK --corner C`), and the VL follower's margin from the bench
+`tune_loop`.
+
+| Figure | tt | slow | fast | cold | Deck |
+| --- | --- | --- | --- | --- | --- |
+| lvl_up rise and fall delay (ns) | 0.69, 0.69 | 1.08, 1.08 | 0.49, 0.47 | 0.90, 0.91 | `lvl_up.sp` |
+| Power-on detect, VDD rising and falling (V) | 2.28, 1.89 | 2.19, 1.77 | 2.27, 1.91 | 2.65, 2.25 | `tune_por.sp` |
+| Test current step, +I_T to -I_T (uA) | 19.39 | 19.25 | 19.56 | 19.18 | `tune_inj.sp` |
+| Reference ratio K | 0.92505 | 0.92507 | 0.92503 | 0.92506 | `tune_inj.sp` |
+| Injection leakage into IIN, EN low | 0.27 fA | 0.28 pA | 16 fA | -0.12 fA | `tune_inj.sp` |
+| VL follower phase margin (deg) | 53.2 | 55.3 | 50.8 | 56.1 | `tune_loop.sp` |
+| Tuner supply current, logic at reset (uA) | 7.59 | 5.56 | 10.33 | 6.24 | own deck, `doc/records/tuner_2_startup_current.md` |
+
+The comparator's offset after auto-zero, over 20 mismatch seeds, reads -0.023 mV mean and
+0.066 mV sigma at tt and -0.004 mV and 0.043 mV at cold, with a worst sample of -0.159 mV
+against the 0.3 mV budget (`doc/records/tuner_1_comparator_offset_mismatch.md`). The
+sense path decides correctly for a 2 MHz tone 0.5 % above and 0.5 % below the reference
+level at every corner (`tune_sense.sp`, with a bench tone in place of the channel).
+
+### 10.4 Logic
+
+The logic's self-checking testbench (`tests/logic/`, bench `logic`) runs the search against
+the detector tables of every corner and against self-made tables for the end codes, with
+TUNE during a run and READY falling while BUSY. The reset test (bench `logic_reset`) checks
+every output after reset in Icarus. The stock OpenROAD flow (bench `flow`, `flow/`) places and
+routes the logic on a 200 by 200 um die at 16 MHz.
+
+| Figure | Limit | Result | Bench |
+| --- | --- | --- | --- |
+| Failures of the self-checking testbench | 0 | 0 | `logic` |
+| Unknown outputs after reset | 0 | 0 | `logic_reset` |
+| Routing and antenna violations | 0 | 0 | `flow` |
+| Worst setup or hold slack at slow, 5 % derate (ns) | at least 0 | 0.629 | `flow` |
+| Worst setup or hold slack at fast, 5 % derate (ns) | at least 0 | 0.233 | `flow` |
+
+The planted faults of the logic, the comparison's sense inverted and DONE left out of the
+reset, are caught by the logic bench and the reset test.
+
+## 11. Block records at typical
 
 The block runs below fixed the sizes, N0, the default code and the capacitors. Each was
 made with `python3 tools/blocksim.py DECK --corner tt` on the schematic (`make blocks`
@@ -389,7 +510,7 @@ of the first release, which relied on the delay to raise both sections' Q.
 | biquad_lq | 2 units of 50.03 um, 7.5 pF | 6 units of 71.28 um, 45.8 pF | 0.164 | 0.293 | 0.091 |
 | biquad_hq | 24 units of 27.00 um, 26.3 pF | 16 units of 27.00 um, 17.6 pF | 1.50 | 1.707 | 1.25 |
 
-## 11. What the port changed
+## 12. What the port changed
 
 The published circuit runs on plus and minus 1 V in a 0.25 um process with ideal-like
 current followers. The port changed the following, each for the reason given.
@@ -405,7 +526,7 @@ current followers. The port changed the following, each for the reason given.
 | 5-bit tail-current DAC | process, supply and temperature move f0 by -20 to +27 % |
 | Local VREF filter of 10 kohm and 10 pF in each section | an 8 MHz signal on a shared VREF would reach every OTA |
 
-## 12. Crossings
+## 13. Crossings
 
 Each block's shortest bench was run once at the crossings below, outside CI, by `python3
 tools/crossings.py all` on the schematic cells with nominal devices. The table gives the
@@ -424,12 +545,12 @@ schematic cells read about 0.7 dB lower at 4 times f-3dB than the extracted sect
 | overload | 40 uA at 200 kHz, then removed | back within 1 uA in 0.273 us | printed | yes |
 | bias_loss | IBIAS absent, or CODE4 open, then restored | Z1 and Z2 of the sections at a rail; back in 6.8 us | defined state, powerup | no (state) |
 
-The shape misses at the crossings have the cause of the 4 x row (section 13): the integrator
+The shape misses at the crossings have the cause of the 4 x row (section 14): the integrator
 delay is longest against 1/w0 at 85 C. With a 20 pF mixer the input follower's impedance,
 which rises as an inductance above f-3dB, shares the signal current with the mixer
 capacitance, which adds attenuation above f-3dB.
 
-## 13. Open items
+## 14. Open items
 
 Every row not met, and every part of the specification not built, stands in
 `signoff/pending`, which CI prints.
@@ -442,7 +563,9 @@ Every row not met, and every part of the specification not built, stands in
 | ff MOS with best-case passives at 85 C and 3.0 V | passband 0.94 dB, -3.09 dB at 4 x f-3dB (schematic) | the integrator delay is longest against 1/w0 at 85 C |
 | ss MOS with best-case passives at 85 C | passband 0.93 dB, -1.08 and -3.32 dB at 2 and 4 x f-3dB (schematic) | the same |
 | Mixer of 20 pF | -6.32 dB at 4 x f-3dB at tt (schematic) | the input follower's impedance rises as an inductance above f-3dB |
-| On-chip f0 tuning loop | not built | a later release, with design review R15 to R19 |
+| Tuning loop's f-3dB at slow | code 18, 1.759 MHz against 1.84 to 2.16 MHz (and the 4 % aim) | the dump current steps VL at every TP edge and the comparator trips on the spike (section 10.1); a dump on a follower of its own is the fix, shown in a design run at slow and not yet in the cells |
+| Tuning loop cases outside sign-off | bias_absent and vddd_off met; vdd_late, vddd_late and tune_repeat not run | each is a transient of the whole channel with the tuner of about 35 CPU minutes (`make tune-cases`, `doc/tune_cases.md`) |
+| Tuning loop under mismatch | not built | the model's loop error, the Q channel against the I channel with independent seeds |
 
 The 4 x shape row carries five records of different techniques (in `doc/records/`: a fit of
 each section, a channel fit on the schematic and on the extracted section, the delay cut at
@@ -454,12 +577,14 @@ the row allows. The triode lead follows the OTA's 1/gm, but the code search sets
 value at every corner, so it cannot follow the follower's delay. The follower's delay spread
 over the corners must be cut where it arises, in its mirror and its fixed bias.
 
-The THD row is met at fast with no margin (0.9998 % at code 2). The OTA pair drawn at twice
-the area for the f-3dB spread moved the width ratio at which the triode degeneration cancels
-the pair's HD3. A narrower triode (27 um) brought the THD at fast to 0.86 %, but raised the
-f-3dB spread to 0.53 %, so it was not taken (failure notes). A triode width between the two
-is the next step.
+The THD row, met at fast with no margin in release 2, now reads 0.347 % there. A harmonic
+breakdown by place (`tools/thd_breakdown.py`, `doc/thd_breakdown.txt`) put the distortion in
+the second harmonic of each section's second OTA, whose NMOS mirror diode entered triode at
+the full-scale peak at code 2. The NMOS cascode drop was raised (XRBN 378 um, drawn in nine
+segments), and over 20 mismatch samples at fast the THD reads 0.172 to 0.532 %
+(`make thd-mismatch`, `doc/thd_mismatch.md`, schematic section).
 
-`signoff run signoff/bbf.toml` on this release ends SIGNOFF OPEN, with the 4 x shape row
-alone open among the rows, and `signoff run signoff/biquad_hq.toml` ends SIGNOFF PASS. Only
-SIGNOFF PASS is signed off, so this release is not signed off.
+`signoff run signoff/bbf.toml` on this release ends SIGNOFF OPEN, with the 4 x shape row and
+the tuning loop's two f-3dB rows at slow open among the rows, and `signoff run
+signoff/biquad_hq.toml` ends SIGNOFF PASS. Only SIGNOFF PASS is signed off, so this release
+is not signed off.
