@@ -123,21 +123,21 @@ The summary below gives the worst corner of each row, all from that run.
 | Model against transistors, f-3dB at code 12 | `model` | model against transistors, section extracted | +-3 % | +0.13 to +1.04 % | slow |
 | Model passband gain at 100 kHz (project row) | `model` | model | +-0.5 dB | -0.025 dB | slow |
 | Dynamic range (stretch, model) | `model` | model | at least 60 dB | 55.8 to 57.2 dB, missed | slow |
-| -3 dB frequency at the tuning loop's code | `tune` | transistors, Q = 1.31 section extracted, tuner cells, logic through d_cosim | 1.84 to 2.16 MHz | 1.759 MHz at slow (code 18), missed | slow |
-| Start-up to DONE | `tune` | as above | at most 60 us | 41.96 us | slow |
-| Tuner supply from VDD after DONE (project row) | `tune` | as above | at most 20 uA | 5.56 uA | slow |
-| Channel output with the idle tuner against the channel alone (project row) | `tune` | as above | +-0.1 uA | 0.0001 uA | slow |
-| Drift of f-3dB at the held code (project row) | `tune` | transistors, Q = 1.31 section extracted | +-0.17 %/C | -0.146 %/C | slow |
+| -3 dB frequency at the tuning loop's code | `tune` | transistors, Q = 1.31 section extracted, tuner cells, logic through d_cosim | 1.84 to 2.16 MHz | 1.759 MHz at slow (code 18), missed; 1.963 MHz at cold (code 16) | slow |
+| Start-up to DONE | `tune` | as above | at most 60 us | 41.96 and 42.64 us | cold |
+| Tuner supply from VDD after DONE (project row) | `tune` | as above | at most 20 uA | 5.56 and 6.23 uA | cold |
+| Channel output with the idle tuner against the channel alone (project row) | `tune` | as above | +-0.1 uA | within 0.0001 uA | slow, cold |
+| Drift of f-3dB at the held code (project row) | `tune` | transistors, Q = 1.31 section extracted | +-0.17 %/C | -0.146 %/C at slow, -0.127 %/C at cold | slow |
 | VL follower phase margin | `tune_loop` | transistors, tuner cells | at least 45 deg | 50.8 deg | fast |
 | Detector reading's rise and margin over K (project rows) | `codes` | transistors, Q = 1.31 section extracted | at least 0.003 each | 0.0178 and 0.0343 | slow, cold |
 | Logic testbench failures, reset unknowns | `logic`, `logic_reset` | Icarus | 0 | 0 and 0 | |
 | Flow violations, slack at slow and fast with 5 % derate | `flow` | routed logic, OpenSTA | 0, at least 0 ns | 0, 0.629 ns and 0.233 ns | fast |
 
-The `tune` bench's runs at tt, fast and cold had not finished in that clean-clone run when
-this page was written (each is a 52 us transient of about 50 CPU minutes), so the loop's rows
-above give slow alone. Design runs of the same loop before the last comparator change
-(extracted section, 76 us) ended on codes 12, 2 and 17 at tt, fast and cold, the codes that
-the detector's readings call for, with DONE at 41.4 to 42.7 us.
+The `tune` bench's runs at tt and fast had not finished in that clean-clone run when this
+page was written (each is a 52 us transient of about 55 CPU minutes), so the loop's rows
+above give slow and cold. Design runs of the same loop before the last comparator change
+(extracted section, 76 us) ended on codes 12 and 2 at tt and fast, the codes that the
+detector's readings call for, with DONE at 41.8 and 41.4 us.
 
 The run ended SIGNOFF OPEN. The 4 x shape row misses at slow and stands on the pending list
 with five recorded techniques, because the integrator delay still moves over the corners

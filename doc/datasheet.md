@@ -360,23 +360,25 @@ of the channel on its own fixture at the code that the loop chose.
 
 | Figure | Limit | tt | slow | fast | cold |
 | --- | --- | --- | --- | --- | --- |
-| Code chosen by the loop |  | 12 * | 18 | 2 * | 17 * |
-| f-3dB at that code (MHz) | 1.84 to 2.16 |  | 1.7586 |  |  |
-| DONE after both supplies' ramp (us) | at most 60 | 41.75 * | 41.96 | 41.38 * | 42.69 * |
-| DONE rises in the run, project row | 1 |  | 1 |  |  |
-| Tuner supply from VDD after DONE (uA), project row | at most 20 |  | 5.56 |  |  |
-| Output with the idle tuner against the channel alone (uA), project row | +-0.1 |  | 0.0001 |  |  |
-| Drift of f-3dB at the held code (%/C), project row | +-0.17 |  | -0.146 |  |  |
-| f-3dB at the other end of the temperature range (MHz) |  |  | 2.0276 at -20 C |  |  |
+| Code chosen by the loop |  | 12 * | 18 | 2 * | 16 |
+| f-3dB at that code (MHz) | 1.84 to 2.16 |  | 1.7586 |  | 1.9632 |
+| DONE after both supplies' ramp (us) | at most 60 | 41.75 * | 41.96 | 41.38 * | 42.64 |
+| DONE rises in the run, project row | 1 |  | 1 |  | 1 |
+| Tuner supply from VDD after DONE (uA), project row | at most 20 |  | 5.56 |  | 6.23 |
+| Output with the idle tuner against the channel alone (uA), project row | +-0.1 |  | 0.0001 |  | -0.0000 |
+| Drift of f-3dB at the held code (%/C), project row | +-0.17 |  | -0.146 |  | -0.127 |
+| f-3dB at the other end of the temperature range (MHz) |  |  | 2.0276 at -20 C |  | 1.7008 at 85 C |
 | VL follower phase margin (deg), bench `tune_loop` | at least 45 | 53.2 | 55.3 | 50.8 | 56.1 |
 
-The runs at tt, fast and cold had not finished in that clean-clone run when this page was
-written, because each takes about 50 CPU minutes. The figures marked * come from design runs
-of the same loop before the last change to the comparator's idle bias (extracted section, a
-76 us run, `bbf/tune.py` power_up), which read the code from the trial sequence on TCODE.
+The runs at tt and fast had not finished in that clean-clone run when this page was written,
+because each takes about 55 CPU minutes. The figures marked * come from design runs of the
+same loop before the last change to the comparator's idle bias (extracted section, a 76 us
+run, `bbf/tune.py` power_up), which read the code from the trial sequence on TCODE. At cold
+the loop chose code 16 where the readings call for 17 (1.963 MHz, inside the 4 % aim).
 
-In the design runs the loop chose the codes that the detector's readings call for at tt,
-fast and cold, which lie within 1 % of 2 MHz (`doc/readings.md`). At slow it chose code 18 in place of 27: the comparator
+In the design runs the loop chose the codes that the detector's readings call for at tt and
+fast, which lie within 1 % of 2 MHz (`doc/readings.md`), and at cold it lands one code low
+at 1.963 MHz. At slow it chose code 18 in place of 27: the comparator
 read "above" at the trial codes 24 and 20, whose readings lie 12 and 25 % below K, so the
 effective threshold sat near 0.68 of the reference step. The loop's f-3dB row is therefore
 missed at slow and stands on the pending list while the cause is found. The held code
