@@ -83,9 +83,10 @@ def fixture(run, logic_supply, code_in=channel.DEFAULT_CODE, auto=True, tune_pul
     # a clipped-sine reference clock, from zero at t = 0
     clock = f"sin({logic_supply / 2:g} {logic_supply / 2:g} {CLOCK_HZ:g} 0 0 -90)"
     lines = run.includes() + tuner_includes(run) + supplies(logic_supply, **supply_options) + [
-        "* the channel's operating point needs gear and more iterations, and KLU solves",
-        "* the extracted section with its coupling capacitors faster",
-        ".options method=gear reltol=1e-4 itl1=1000",
+        "* The trapezoidal rule took about 30 % less time than gear on this run (a",
+        "* 7.5 us comparison at tt, bbf design failures note 43); KLU solves the",
+        "* extracted section with its coupling capacitors faster.",
+        ".options method=trap reltol=1e-4 itl1=1000",
         ".options klu",
         "* A shunt on every node keeps the tuner's bias line solvable at the EN edge,",
         "* where ngspice otherwise stops with a timestep too small on IBIAS.",
@@ -220,8 +221,8 @@ def transient(run, logic_supply, stop, name, **options):
 # -----------------------------------------------------------------------------
 # The run stops soon after DONE: the tuner's idle current is read over the
 # window after it, and VDDD's removal is a case of its own.
-POWER_UP_STOP_S = 52e-6
-IDLE_WINDOW_S = (2e-6, 7e-6)
+POWER_UP_STOP_S = 48e-6
+IDLE_WINDOW_S = (2e-6, 5e-6)
 
 
 def power_up(run, logic_supply, name="tune"):
@@ -235,11 +236,13 @@ def power_up(run, logic_supply, name="tune"):
                "busy_rises": len(powered_edges(time, waves, "v(busy)", logic_supply, vdd_level))}
     figures["code"] = code_at(time, waves, done[0] + 1e-6)
     start, stop = done[0] + IDLE_WINDOW_S[0], done[0] + IDLE_WINDOW_S[1]
-    if stop <= POWER_UP_STOP_S:
-        # the ammeter's current flows into the tuner, the supply's out of it
-        figures["idle_vdd_ua"] = 1e6 * average(time, waves["i(vtvdd)"], start, stop)
-        figures["idle_vddd_ua"] = -1e6 * average(time, waves["i(vddd)"], start, stop)
-        figures["iout_idle_ua"] = 1e6 * average(time, waves["i(vload)"], start, stop)
+    if stop > POWER_UP_STOP_S:
+        raise measure.MeasureError(f"DONE at {done[0] * 1e6:.2f} us leaves no idle window before the run's end "
+                                   f"at {POWER_UP_STOP_S * 1e6:g} us ({run.folder / name})")
+    # the ammeter's current flows into the tuner, the supply's out of it
+    figures["idle_vdd_ua"] = 1e6 * average(time, waves["i(vtvdd)"], start, stop)
+    figures["idle_vddd_ua"] = -1e6 * average(time, waves["i(vddd)"], start, stop)
+    figures["iout_idle_ua"] = 1e6 * average(time, waves["i(vload)"], start, stop)
     return figures
 
 
@@ -263,24 +266,6 @@ def channel_response(run, code, name="tune_ac", temp=None):
     sim.run_deck(run.folder, name, "bbf I channel at the code that the loop chose", body)
     table = measure.read_table(run.folder / name, 2)
     return measure.response_figures(table[:, 0], table[:, 1])
-
-
-def channel_alone(run, code, name="tune_alone"):
-    """Output current of the channel alone at the operating point, same code."""
-    start = sim.require_file(sim.ROOT / "benches" / "deck_start.inc", "operating-point start")
-    body = channel.fixture(run, code, "IMIX vrefs iin dc 0", ".param rmix = 5k") + [
-        f".include {start}",
-        ".control",
-        "op",
-        "let iout_op_ua = i(vload)*1e6",
-        'echo "iout_op_ua = $&iout_op_ua"',
-        ".endc",
-    ]
-    log = sim.run_deck(run.folder, name, "bbf channel alone at the chosen code", body)
-    figures = measure.parse_figures(log)
-    if "iout_op_ua" not in figures:
-        raise measure.MeasureError(f"no iout_op_ua in {run.folder / (name + '.log')}")
-    return figures["iout_op_ua"]
 
 
 def at_temperature(run, lines, temp):
@@ -314,7 +299,7 @@ CASES = {
     "vdd_late": {"stop": 80e-6, "options": {"vdd_delay": SUPPLY_DELAY_S}},
     "vddd_late": {"stop": 80e-6, "options": {"vddd_delay": SUPPLY_DELAY_S}},
     "tune_repeat": {"stop": 80e-6, "options": {"tune_pulse": (TUNE_AT_S, 0.5e-6)}},
-    "vddd_off": {"stop": 60e-6, "options": {"vddd_off": 52e-6}},
+    "vddd_off": {"stop": 54e-6, "options": {"vddd_off": 47e-6}},
     "bias_absent": {"stop": 30e-6, "options": {"bias": False}},
 }
 

@@ -7,7 +7,7 @@ import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-from bbf import sim, tune  # noqa: E402
+from bbf import channel, sim, tune  # noqa: E402
 
 # The held code drifts with temperature, so the drift runs at the other end of
 # the temperature range at the two corners that differ only in temperature.
@@ -22,12 +22,11 @@ def main():
     print(f"code = {code}")
     print(f"done_us = {figures['done_us']:.3f}")
     print(f"done_rises = {figures['done_rises']}")
-    alone = tune.channel_alone(run, code)
+    # the channel alone at the same code, from a transient as the idle bench reads it
+    alone = channel.idle(run, code, name="tune_alone")["iout_ua"]
     for key in ("idle_vdd_ua", "idle_vddd_ua"):
-        if key in figures:
-            print(f"{key} = {figures[key]:.3f}")
-    if "iout_idle_ua" in figures:
-        print(f"offset_shift_ua = {figures['iout_idle_ua'] - alone:.5f}")
+        print(f"{key} = {figures[key]:.3f}")
+    print(f"offset_shift_ua = {figures['iout_idle_ua'] - alone:.5f}")
     response = tune.channel_response(run, code)
     print(f"f3db_mhz = {response['f3db_hz'] / 1e6:.5f}")
     print(f"gain_db = {response['gain_db']:.4f}")

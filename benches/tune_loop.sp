@@ -1,16 +1,17 @@
-bbf tuning loop VL follower margin in place
+bbf tuning loop VREF followers' margin in place
 * =============================================================================
-* tune_loop.sp : phase margin of the tuner's VL follower, Tian probe at FB
+* tune_loop.sp : phase margin of the tuner's two VREF followers, Tian probe
 * =============================================================================
-* The follower drives its own load in place: the sense resistor, the sense
-* node with the I channel's output capacitance and the comparator input
-* capacitor, the comparator reference capacitor, and tune_inj, whose dump
-* sinks I_T from VL (case p, TP high) or sources it (case n, TP low). The
+* Each follower drives its own load in place. The VL follower carries the
+* sense resistor, the sense node with the I channel's output capacitance and
+* the comparator input capacitor, and the comparator reference capacitor: the
 * channel's output is a current source of 1 uA offset on 0.42 pF, the I
-* channel's output capacitance at 2 MHz with the Q = 1.31 section extracted,
-* and case c repeats case p with 1 pF. AZ is held closed, so the
-* comparator's input capacitors load VL through the preamplifier's input
-* stage, as during the reference; with AZ open they float and load less.
+* channel's output capacitance at 2 MHz with the Q = 1.31 section extracted
+* (case s), and case c repeats it with 1 pF. The dump follower carries
+* tune_inj's dump drains, which sink I_T from VD with TP high (case dp) and
+* source it with TP low (case dn). AZ is held closed, so the comparator's
+* input capacitors load VL through the preamplifier's input stage, as during
+* the reference; with AZ open they float and load less.
 
 .options method=gear reltol=1e-4
 VDD    vdd    0   {vdd}
@@ -21,51 +22,49 @@ XPOR   ibias ready porn vdd 0 tune_por
 VOUT   vout   0   {vdd/2}
 VHIGH  high   0   {vdd}
 
-* case p: sense path steered, TP high
-XCOREP ioutp ioutqp outp outqp high high high high ibias lap decp vdd 0 tune_sense_core
-XFOLP  vref lbp lap ibias high vdd 0 tune_sense_follower
-XINJP  iinp high 0 high ibias lap vdd 0 tune_inj
-VPP    lap lbp dc 0 ac 0
-IOUTP  0 ioutp 1u
-COUTP  ioutp 0 0.42p
-VIINP  iinp vref 0
-ROUTP  outp vout 200
-ROUTQP outqp vout 200
-IPP    0 lbp dc 0 ac 0
+* case s: sense path steered
+XCORES iouts ioutqs outs outqs high high high high ibias las decs vdd 0 tune_sense_core
+XFOLS  vref lbs las ibias high vdd 0 tune_sense_follower
+VPS    las lbs dc 0 ac 0
+IOUTS  0 iouts 1u
+COUTS  iouts 0 0.42p
+ROUTS  outs vout 200
+ROUTQS outqs vout 200
+IPS    0 lbs dc 0 ac 0
 
-* case n: TP low
-XCOREN ioutn ioutqn outn outqn high high high high ibias lan decn vdd 0 tune_sense_core
-XFOLN  vref lbn lan ibias high vdd 0 tune_sense_follower
-XINJN  iinn 0 0 high ibias lan vdd 0 tune_inj
-VPN    lan lbn dc 0 ac 0
-IOUTN  0 ioutn 1u
-COUTN  ioutn 0 0.42p
-VIINN  iinn vref 0
-ROUTN  outn vout 200
-ROUTQN outqn vout 200
-IPN    0 lbn dc 0 ac 0
-
-* case c: TP high, 1 pF on the channel's output
+* case c: 1 pF on the channel's output
 XCOREC ioutc ioutqc outc outqc high high high high ibias lac decc vdd 0 tune_sense_core
 XFOLC  vref lbc lac ibias high vdd 0 tune_sense_follower
-XINJC  iinc high 0 high ibias lac vdd 0 tune_inj
 VPC    lac lbc dc 0 ac 0
 IOUTC  0 ioutc 1u
 COUTC  ioutc 0 1p
-VIINC  iinc vref 0
 ROUTC  outc vout 200
 ROUTQC outqc vout 200
 IPC    0 lbc dc 0 ac 0
 
+* case dp: dump follower, TP high
+XINJP  iinp high 0 high ibias ladp vdd 0 tune_inj
+XFOLDP vref lbdp ladp ibias high vdd 0 tune_sense_follower
+VPDP   ladp lbdp dc 0 ac 0
+VIINP  iinp vref 0
+IPDP   0 lbdp dc 0 ac 0
+
+* case dn: dump follower, TP low
+XINJN  iinn 0 0 high ibias ladn vdd 0 tune_inj
+XFOLDN vref lbdn ladn ibias high vdd 0 tune_sense_follower
+VPDN   ladn lbdn dc 0 ac 0
+VIINN  iinn vref 0
+IPDN   0 lbdn dc 0 ac 0
+
 .control
 op
-foreach case p n c
+foreach case s c dp dn
   let vl_mv = (v(la{$case}) - v(vref))*1e3
   echo "vl_offset_{$case}_mv = $&vl_mv"
 end
 
 set margins = ( )
-foreach case p n c
+foreach case s c dp dn
   alter @vp{$case}[acmag] = 1
   ac dec 40 1k 10g
   let tv = -v(la{$case})/v(lb{$case})

@@ -38,7 +38,8 @@ XDRD   READY  READYD VDDD VDD VSS lvl_down
 * Analog cells on VDD
 * ------------------------------------------------------------
 XPOR   IBIAS READY PORN VDD VSS tune_por
-XINJ   IIN_I TP KREF EN IBIAS VL VDD VSS tune_inj
+XINJ   IIN_I TP KREF EN IBIAS VD VDD VSS tune_inj
+XFOLD  VREF VD VD IBIAS EN VDD VSS tune_sense_follower    ; dump node, off the sensed VL
 XSNS   IOUT_I IOUT_Q OUT_I OUT_Q STEER EN AZ CLR IBIAS VREF VL DEC VDD VSS tune_sense
 XHLD   LOAD D0 D1 D2 D3 D4 AUTO CODE_IN0 CODE_IN1 CODE_IN2 CODE_IN3 CODE_IN4 BUSY PORN
 +      TCODE0 TCODE1 TCODE2 TCODE3 TCODE4 TUNED VDD VSS tune_hold

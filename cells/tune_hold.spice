@@ -61,11 +61,11 @@ XSCIN  SC   SCB  VSS  VSS sg13_hv_nmos w=1u   l=0.45u
 * ------------------------------------------------------------
 * Code mux
 * ------------------------------------------------------------
-XM0    D0 Q0 CODE_IN0 SD SDB SQ SQB SC SCB TCODE0 VDD VSS tune_hold_mux
-XM1    D1 Q1 CODE_IN1 SD SDB SQ SQB SC SCB TCODE1 VDD VSS tune_hold_mux
-XM2    D2 Q2 CODE_IN2 SD SDB SQ SQB SC SCB TCODE2 VDD VSS tune_hold_mux
-XM3    D3 Q3 CODE_IN3 SD SDB SQ SQB SC SCB TCODE3 VDD VSS tune_hold_mux
-XM4    D4 Q4 CODE_IN4 SD SDB SQ SQB SC SCB TCODE4 VDD VSS tune_hold_mux
+XM0    D0 Q0 CODE_IN0 SD SQ SC TCODE0 VDD VSS tune_hold_mux
+XM1    D1 Q1 CODE_IN1 SD SQ SC TCODE1 VDD VSS tune_hold_mux
+XM2    D2 Q2 CODE_IN2 SD SQ SC TCODE2 VDD VSS tune_hold_mux
+XM3    D3 Q3 CODE_IN3 SD SQ SC TCODE3 VDD VSS tune_hold_mux
+XM4    D4 Q4 CODE_IN4 SD SQ SC TCODE4 VDD VSS tune_hold_mux
 
 XCWLE  LOADE VSS cparasitic c=20f           ; wire
 XCWCL  CLR  VSS  cparasitic c=20f           ; wire

@@ -17,8 +17,8 @@ XW0A   L    LOADE W0  VSS sg13_hv_nmos w=1.5u l=0.45u    ; writes 0
 XW0B   W0   DB   VSS  VSS sg13_hv_nmos w=1.5u l=0.45u
 XCL    L    CLR  VSS  VSS sg13_hv_nmos w=1.5u l=0.45u    ; clear, LOADE is low meanwhile
 
-* The latch drives no transmission gate itself, because charge shared across
-* the mux flips the weak keepers when the selects change.
+* The latch drives only its own inverter, so nothing outside can pull the
+* weak keepers (charge shared from a transmission-gate mux once flipped them).
 XOP    Q    LB   VDD  VDD sg13_hv_pmos w=1u   l=0.45u
 XON    Q    LB   VSS  VSS sg13_hv_nmos w=0.5u l=0.45u
 .ends tune_hold_bit

@@ -1,13 +1,16 @@
 * ============================================================
 * tune_inj.spice : steered +-I_T test current into IIN
 * ============================================================
-.subckt tune_inj IIN TP KREF EN IBIAS VL VDD VSS
+.subckt tune_inj IIN TP KREF EN IBIAS VD VDD VSS
 
 * ------------------------------------------------------------
 * Control decode
 * ------------------------------------------------------------
 * GPI and GNI turn the sources onto IIN only while EN is high. Otherwise both
-* sources sit on VL, so IIN sees two off drains and nothing else.
+* sources sit on the dump node VD, so IIN sees two off drains and nothing else.
+* VD is a VREF follower of its own: the dump current reverses by 2 I_T at every
+* TP edge, and on the sensed VL it stepped VL by 55 to 75 mV and set the
+* detector at slow (bbf design failures, note 42).
 XENP   ENB  EN   VDD  VDD sg13_hv_pmos w=1u   l=0.45u
 XENN   ENB  EN   VSS  VSS sg13_hv_nmos w=0.5u l=0.45u
 XKRP   KRB  KREF VDD  VDD sg13_hv_pmos w=1u   l=0.45u
@@ -60,12 +63,13 @@ XPK2   SP3  KREF VSS  VSS sg13_hv_nmos w=1u   l=0.45u    ; dumps them to VSS whi
 * Steering
 * ------------------------------------------------------------
 XPI    IIN  GPI  SP   VDD sg13_hv_pmos w=2u   l=0.45u    ; TP high: +I_T into IIN
-XPV    VL   GPV  SP   VDD sg13_hv_pmos w=2u   l=0.45u
+XPV    VD   GPV  SP   VDD sg13_hv_pmos w=2u   l=0.45u
 XNI    IIN  GNI  SN   VSS sg13_hv_nmos w=1u   l=0.45u    ; TP low: -I_T from IIN
-XNV    VL   GNV  SN   VSS sg13_hv_nmos w=1u   l=0.45u
+XNV    VD   GNV  SN   VSS sg13_hv_nmos w=1u   l=0.45u
 
 XCWII  IIN  VSS  cparasitic c=30f           ; wire to the I channel
 XCWSP  SP   VSS  cparasitic c=10f           ; wire
 XCWSN  SN   VSS  cparasitic c=10f           ; wire
+XCWVD  VD   VSS  cparasitic c=30f           ; wire to the dump follower
 
 .ends tune_inj

@@ -114,7 +114,7 @@ XL2N2  DECB DEC  VSS  VSS sg13_hv_nmos w=0.5u l=0.45u
 XCWSN  SNS  VSS  cparasitic c=40f           ; wire
 XCWX   X    VSS  cparasitic c=10f           ; wire
 XCWR   R    VSS  cparasitic c=10f           ; wire
-XCWVL  VL   VSS  cparasitic c=60f           ; wire to tune_inj
+XCWVL  VL   VSS  cparasitic c=60f           ; wire to the VL follower
 XCWOI  OUT_I VSS cparasitic c=20f           ; wire
 XCWOQ  OUT_Q VSS cparasitic c=20f           ; wire
 

@@ -2,10 +2,12 @@
 * tune_sense_follower.spice : two-stage VL follower, loop closed outside
 * ============================================================
 .subckt tune_sense_follower VREF FB VL IBIAS EN VDD VSS
-* Two stages, because the sense current and the dump reach +-25 uA at 2 MHz
-* and SNS carries the channel's output capacitance. VL must hold within a
-* millivolt or two at 2 MHz, or the current through that capacitance shifts
-* the reading. A single-stage follower let VL swing 70 mV and read 1 % low.
+* Two stages, because the sense current reaches +-13 uA at 2 MHz and SNS
+* carries the channel's output capacitance. VL must hold within a millivolt
+* or two at 2 MHz, or the current through that capacitance shifts the
+* reading. A single-stage follower let VL swing 70 mV and read 1 % low.
+* bbf_tune uses a second one on the injection's dump node VD, which takes
+* +-I_T with a step at every TP edge.
 XFMA   FD   FB   FT   VSS sg13_hv_nmos w=10u l=1u        ; feedback on the mirror side, non-inverting
 XFMB   FO   VREF FT   VSS sg13_hv_nmos w=10u l=1u        ; equal to XFMA
 XFPA   FD   FD   VDD  VDD sg13_hv_pmos w=8u  l=1u        ; mirror

@@ -242,8 +242,7 @@ the bench or run that covers it.
      - The comparator now sees the I channel's sense node against the reference
        high level that its own auto-zero stores, with the reference current at
        K = 37/40 of the test current, so one threshold serves the whole search.
-     - ``tune`` (row loop_f3db at every corner, met at tt, fast and cold and missed
-       at slow, where the comparator trips early); ``logic`` (end codes 0 and 31);
+     - ``tune`` (row loop_f3db at every corner); ``logic`` (end codes 0 and 31);
        the detector block deck ``benches/block/tune_sense.sp``.
    * - R16
      - A successive-approximation search truncates, so a threshold on the target
@@ -272,19 +271,19 @@ the bench or run that covers it.
    * - R19
      - Power-down and the new loops had no wiring or rows.
      - moderate
-     - EN switches the injection, the sense follower and the comparator; 13 lvl_up
-       and 2 lvl_down carry every line; the local VREF follower has its own
-       stability row.
-     - ``tune_loop`` (row loop_vref_pm at every corner); the tuner's supply
-       current after DONE in ``tune``.
+     - EN switches the injection, the two local VREF followers (VL and the dump
+       node VD) and the comparator; 13 lvl_up and 2 lvl_down carry every line; the
+       followers have their own stability row.
+     - ``tune_loop`` (row loop_vref_pm at every corner, both followers with their
+       loads); the tuner's supply current after DONE in ``tune``.
    * - R20
      - A replica's gm/C moves against the channel's f-3dB by -3.9 to +5.5 % over
        the corners and crossings, which uses up the 8 % row at ss MOS with
        best-case passives.
      - serious
      - The loop tunes the I channel itself at 2 MHz.
-     - ``tune`` (row loop_f3db at every corner, missed at slow); ``doc/readings.md``
-       at the crossed passives. The loop itself was not run at the crossings.
+     - ``tune`` (row loop_f3db at every corner); ``doc/readings.md`` at the
+       crossed passives. The loop itself was not run at the crossings.
    * - R21
      - A replica at four times the area is not the channel's OTA.
      - serious
@@ -318,9 +317,13 @@ the bench or run that covers it.
        transitions of a level shifter.
      - serious
      - The magnitude decision makes the lag second order. The injection's sources
-       are steered, so both edges see sources that are already on.
-     - ``tune``; ``tune_inj.sp`` (both edges); ``doc/readings.md`` (the sense
-       capacitance in the reading).
+       are steered, so both edges see sources that are already on. The unused
+       source goes to a dump node VD held by a follower of its own, because on the
+       sensed VL its step set the detector at slow (bbf design failures, note
+       42).
+     - ``tune`` (row loop_f3db at slow); ``tune_inj.sp`` (both edges);
+       ``tune_loop`` (both followers); ``doc/readings.md`` (the sense capacitance
+       in the reading).
    * - R26
      - READY and EN depended on each other, so either no run started or the loop
        reran after every DONE.

@@ -12,7 +12,7 @@ tune_inj : test current +-I_T, K ratio and leakage with EN low
 VDD    vdd    0   {vdd}
 IBIAS  vdd    ibias 10u
 VIIN   iin    0   {vdd/2}
-VVL    vl     0   {vdd/2}
+VVD    vd     0   {vdd/2}
 XPOR   ibias ready porn vdd 0 tune_por
 
 * ------------------------------------------------------------
@@ -25,7 +25,7 @@ VKREF  kref   0   pwl(0 0 8u 0 8.01u {vdd} 12u {vdd} 12.01u 0)
 VTPA   tpa    0   pwl(0 0 4u 0 4.01u {vdd} 6u {vdd} 6.01u 0 8u 0 8.01u {vdd} 10u {vdd} 10.01u 0)
 VTPB   tpb    0   pulse(0 {vdd} 12u 0.3n 0.3n 249.7n 500n)
 BTP    tp     0   v=v(tpa)+v(tpb)
-XDUT   iin tp kref en ibias vl vdd 0 tune_inj
+XDUT   iin tp kref en ibias vd vdd 0 tune_inj
 
 .control
 tran 1n 16u 0 2n uic
@@ -46,9 +46,9 @@ echo "midpoint_na = $&mid_na"
 meas tran q_avg_na avg iin_ua from=13u to=16u
 let q_avg_na = q_avg_na*1e3
 echo "square_wave_mean_na = $&q_avg_na"
-meas tran vl_ua avg i(vvl) from=13u to=16u
-let vl_ua = vl_ua*1e6
-echo "vl_mean_ua = $&vl_ua"
+meas tran vd_ua avg i(vvd) from=13u to=16u
+let vd_ua = vd_ua*1e6
+echo "vd_mean_ua = $&vd_ua"
 meas tran idd_ua avg i(vdd) from=5u to=5.9u
 let idd_ua = -idd_ua*1e6 - 10
 echo "idd_en_high_ua = $&idd_ua"

@@ -24,7 +24,7 @@ The channel and the tuning loop are built as shown below.
                                                   |
                   +-------------------------------v---------------------------+
                   | bbf_tune  tune_sar (SystemVerilog, VDDD) -> lvl_up x 13    |
-                  |           tune_inj: +-10 uA square wave, steered          |
+                  |           tune_inj: +-10 uA square wave, dump on VD       |
                   |           tune_sense: R_S 10k, VL follower, comparator    |
                   |           tune_por: VDD and IBIAS -> READY                |
                   |           tune_hold: code register, TUNED, mux (VDD)      |

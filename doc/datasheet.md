@@ -368,7 +368,7 @@ of the channel on its own fixture at the code that the loop chose.
 | Output with the idle tuner against the channel alone (uA), project row | +-0.1 |  | 0.0001 |  | -0.0000 |
 | Drift of f-3dB at the held code (%/C), project row | +-0.17 |  | -0.146 |  | -0.127 |
 | f-3dB at the other end of the temperature range (MHz) |  |  | 2.0276 at -20 C |  | 1.7008 at 85 C |
-| VL follower phase margin (deg), bench `tune_loop` | at least 45 | 53.2 | 55.3 | 50.8 | 56.1 |
+| VREF followers' phase margin, worst of VL and VD (deg), bench `tune_loop` | at least 45 | 58.9 | 60.9 | 55.9 | 61.3 |
 
 The runs at tt and fast had not finished in that clean-clone run when this page was written,
 because each takes about 55 CPU minutes. The figures marked * come from design runs of the
@@ -403,8 +403,8 @@ amplitude by about 1.8 % against the record's 0.45 pF estimate; the record does 
 ### 10.3 Blocks of the tuner
 
 The block figures below come from design runs outside sign-off on the schematic
-(`python3 tools/blocksim.py DECK --corner C`), and the VL follower's margin from the bench
-`tune_loop`.
+(`python3 tools/blocksim.py DECK --corner C`), and the two followers' margins from the bench
+`tune_loop` (`signoff sim signoff/bbf.toml tune_loop`, schematic cells).
 
 | Figure | tt | slow | fast | cold | Deck |
 | --- | --- | --- | --- | --- | --- |
@@ -413,7 +413,8 @@ The block figures below come from design runs outside sign-off on the schematic
 | Test current step, +I_T to -I_T (uA) | 19.39 | 19.25 | 19.56 | 19.18 | `tune_inj.sp` |
 | Reference ratio K | 0.92505 | 0.92507 | 0.92503 | 0.92506 | `tune_inj.sp` |
 | Injection leakage into IIN, EN low | 0.27 fA | 0.28 pA | 16 fA | -0.12 fA | `tune_inj.sp` |
-| VL follower phase margin (deg) | 53.2 | 55.3 | 50.8 | 56.1 | `tune_loop.sp` |
+| VL follower phase margin, 0.42 and 1 pF on the channel's output (deg) | 58.9, 61.1 | 60.9, 62.9 | 56.6, 59.1 | 61.3, 63.5 | `tune_loop.sp` |
+| Dump (VD) follower phase margin, TP high and low (deg) | 66.7, 58.9 | 68.9, 61.8 | 64.2, 55.9 | 68.7, 62.2 | `tune_loop.sp` |
 | Tuner supply current, logic at reset (uA) | 7.59 | 5.56 | 10.33 | 6.24 | own deck, `doc/records/tuner_2_startup_current.md` |
 
 The comparator's offset after auto-zero, over 20 mismatch seeds, reads -0.023 mV mean and

@@ -419,4 +419,37 @@ the sense node lags through R_S and its capacitance, so the comparator input spi
 while the sense level is still high, and the spike set the latch at codes 20 and 24, whose
 readings lie well below K. At cold the edge lands far below the peak and the spike stays
 short of the trip. A design run at slow with the dump on a VREF follower of its own kept VL
-within 3 mV and decided codes 16 and 24 right. The fix is not yet in the cells.
+within 3 mV and decided codes 16 and 24 right. Fix: tune_inj's dump port is now the node VD,
+held by a second tune_sense_follower in bbf_tune, and the tune_loop bench checks the margin
+of both followers with their own loads.
+
+## 43. The tune bench ran for close to an hour a corner
+
+The power-up run of the tune bench, a 52 us transient of the I channel with the tuner, took
+35 to 55 CPU minutes a corner, so the clean-clone CI run hit the bench's 60-minute limit at
+tt, against the 8 to 15 minutes a corner that "bbf: architecture and budgets", section 9, estimated. The deck
+has 9641 equations, and its MOS (the kit's PSP model, 563 of them in the tuner and about as
+many in the channel with the extracted section) take 5 ms a Newton iteration.
+Cut-down runs of the first 3 to 10 us at tt (ngspice rusage, with one block at a time
+replaced by a resistor stand-in) gave the causes:
+
+- The channel alone takes 2.5 iterations a time point and 200 points a microsecond; with
+  the tuner the run takes 8.7 iterations a point, and 20 % of its time points are rejected.
+- The sine CLKREF on its 10 fF wire limits the step to about 1.7 ns at reltol 1e-4 (600
+  points a microsecond in the idle tuner); without the clock a stand-in deck took half the
+  points. Reltol 1e-3 took fewer points but 31 iterations each, so the run took longer.
+- Every TP edge costs about 175 time points of 0.05 ns through the kit buffer, the level
+  shifter and the injection's decode, so the bits' phase (f_T = 2 MHz) runs at about
+  twice the cost of the reference's phase.
+- With the register bits replaced by a stand-in, the run phase took half the time, but a
+  static NOR latch in their place and shorter keepers did not; with the transmission-gate
+  code mux replaced, a deck with the logic and the sense path stood in took 4 in place of
+  25 iterations a point, and the whole deck showed no gain from it.
+
+Taken: the tune transient uses the trapezoidal rule (about 30 % less time than gear over
+5 to 7 us at tt) and ends at 48 in place of 52 us, with the idle current read 2 to 5 us
+after DONE. The code mux is now static NAND gates, so no node of it floats when the selects
+change. The bench still runs for about half an hour a corner, so CI stays above its
+30-minute aim. The tuner has 563 MOS, of which the level shifters, the register with its
+mux and the logic's buffers are three quarters; fewer of them, or a clock waveform whose
+edges the simulator need not resolve, would cut it further, and neither was tried.

@@ -93,7 +93,7 @@ READY return through lvl_down.
 
 | Cell | Ports | Function |
 | --- | --- | --- |
-| `tune_inj` | IIN TP KREF EN IBIAS VL VDD VSS | PMOS and NMOS sources of 40 units (I_T = 10 uA), steered by TP into IIN or into VL; KREF turns 3 units of each off |
+| `tune_inj` | IIN TP KREF EN IBIAS VD VDD VSS | PMOS and NMOS sources of 40 units (I_T = 10 uA), steered by TP into IIN or into the dump node VD, which a VREF follower of its own (a second tune_sense_follower) holds; KREF turns 3 units of each off |
 | `tune_sense` | IOUT_I IOUT_Q OUT_I OUT_Q STEER EN AZ CLR IBIAS VREF VL DEC VDD VSS | equal series switches, R_S to the local VREF follower, auto-zeroed comparator and detector latch (cells tune_sense_core, tune_sense_follower, tune_sense_stage) |
 | `tune_por` | IBIAS READY PORN VDD VSS | VDD power-on detect (PORN) and a sensed IBIAS mirror current, READY needs both |
 | `tune_hold` | LOAD D0..D4 AUTO CODE_IN0..4 BUSY PORN TCODE0..4 TUNED VDD VSS | result register and TUNED flag on VDD, cleared by PORN, and the code mux (cells tune_hold_bit, tune_hold_mux) |
