@@ -87,7 +87,10 @@ temperature has moved by more than 20 C since the last run.
 ## 3. Results
 
 The figures below come from `signoff run signoff/bbf.toml` on the cells of commit 7c0acc7
-(run folder build/signoff/bbf of a clean clone, the run of `.ci/run`), with the transistor
+(run folder build/signoff/bbf of a clean clone, the run of `.ci/run`), except the rows of
+the benches `tune` and `tune_loop`, which come from `signoff sim` runs of those benches at
+every corner on the tuner's cells of commit 2a5ad8a (the channel's cells are those of
+7c0acc7), with the transistor
 schematics of cf, bota, bias_dac, biquad_lq and the tuner's cells carrying estimated wire
 loads, the extracted layout of biquad_hq (capacitance only), and the tuning logic through
 d_cosim. The model rows come from the bench `model` of the same run, whose model is built
@@ -123,27 +126,25 @@ The summary below gives the worst corner of each row, all from that run.
 | Model against transistors, f-3dB at code 12 | `model` | model against transistors, section extracted | +-3 % | +0.13 to +1.04 % | slow |
 | Model passband gain at 100 kHz (project row) | `model` | model | +-0.5 dB | -0.025 dB | slow |
 | Dynamic range (stretch, model) | `model` | model | at least 60 dB | 55.8 to 57.2 dB, missed | slow |
-| -3 dB frequency at the tuning loop's code | `tune` | transistors, Q = 1.31 section extracted, tuner cells, logic through d_cosim | 1.84 to 2.16 MHz | 1.759 MHz at slow (code 18), missed; 1.963 MHz at cold (code 16) | slow |
-| Start-up to DONE | `tune` | as above | at most 60 us | 41.96 and 42.64 us | cold |
-| Tuner supply from VDD after DONE (project row) | `tune` | as above | at most 20 uA | 5.56 and 6.23 uA | cold |
-| Channel output with the idle tuner against the channel alone (project row) | `tune` | as above | +-0.1 uA | within 0.0001 uA | slow, cold |
-| Drift of f-3dB at the held code (project row) | `tune` | transistors, Q = 1.31 section extracted | +-0.17 %/C | -0.146 %/C at slow, -0.127 %/C at cold | slow |
-| VL follower phase margin | `tune_loop` | transistors, tuner cells | at least 45 deg | 50.8 deg | fast |
+| -3 dB frequency at the tuning loop's code, and its 4 % aim (project row) | `tune` | transistors, Q = 1.31 section extracted, tuner cells, logic through d_cosim | 1.84 to 2.16 MHz, aim 1.92 to 2.08 MHz | 1.978 to 1.997 MHz (codes 12, 26, 2, 17) | slow |
+| Start-up to DONE | `tune` | as above | at most 60 us | 41.39 to 42.64 us | cold |
+| DONE rises in the run (project row) | `tune` | as above | 1 | 1 | every corner |
+| Tuner supply from VDD after DONE (project row) | `tune` | as above | at most 20 uA | 5.57 to 10.34 uA | fast |
+| Channel output with the idle tuner against the channel alone (project row) | `tune` | as above | +-0.1 uA | within 0.0003 uA | slow |
+| Drift of f-3dB at the held code (project row) | `tune` | transistors, Q = 1.31 section extracted | +-0.17 %/C | -0.143 %/C at slow, -0.127 %/C at cold | slow |
+| Phase margin of the VL and VD followers | `tune_loop` | transistors, tuner cells | at least 45 deg | 55.9 deg | fast |
 | Detector reading's rise and margin over K (project rows) | `codes` | transistors, Q = 1.31 section extracted | at least 0.003 each | 0.0178 and 0.0343 | slow, cold |
 | Logic testbench failures, reset unknowns | `logic`, `logic_reset` | Icarus | 0 | 0 and 0 | |
 | Flow violations, slack at slow and fast with 5 % derate | `flow` | routed logic, OpenSTA | 0, at least 0 ns | 0, 0.629 ns and 0.233 ns | fast |
 
-The `tune` bench's runs at tt and fast had not finished in that clean-clone run when this
-page was written (each is a 52 us transient of about 55 CPU minutes), so the loop's rows
-above give slow and cold. Design runs of the same loop before the last comparator change
-(extracted section, 76 us) ended on codes 12 and 2 at tt and fast, the codes that the
-detector's readings call for, with DONE at 41.8 and 41.4 us.
+The loop chose the code that the detector's readings call for at tt, fast and cold, and one
+code low at slow (26 against 27), inside the 4 % aim (datasheet, section 10.1). Each `tune`
+run is a 48 us transient of the channel with the tuner and took 34 to 50 minutes a corner,
+so `.ci/run` takes about an hour, above its 30-minute aim (bbf design failures, note 43).
 
 The run ended SIGNOFF OPEN. The 4 x shape row misses at slow and stands on the pending list
 with five recorded techniques, because the integrator delay still moves over the corners
-more than one set of capacitors can follow. The tuning loop misses its f-3dB row at slow,
-where the dump current of its test source disturbs the comparator (datasheet, section 10),
-and stands on the pending list with the fix shown in a design run. The THD row now has
+more than one set of capacitors can follow. The THD row now has
 margin at fast after the OTA's NMOS cascode repair. The drawn section alone (`signoff run
 signoff/biquad_hq.toml`, extracted) ends SIGNOFF PASS on 0.689 mm2. The crossing runs are
 tabled in `doc/crossings.md`. The dynamic-range row is a stretch goal and gates nothing.

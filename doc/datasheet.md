@@ -328,7 +328,9 @@ channel reads its shape about 0.7 dB lower at 4 times f-3dB.
 The companion block bbf_tune sets the code of both channels from a measurement of the I
 channel. During a run a square-wave test current of +-10 uA, steered from PMOS and NMOS
 sources that stay on, enters the I channel's IIN, and the channel's output is steered from
-OUT_I onto a 10 kohm rppd sense resistor returned to a local VREF follower. A reference step
+OUT_I onto a 10 kohm rppd sense resistor returned to a local VREF follower (VL). The source
+that is steered away goes to a dump node VD with a VREF follower of its own, so the sensed VL
+sees no step at the test current's edges. A reference step
 is taken first at code 31, where the channel is fastest, with the test current at 37 of its
 40 source units (K = 0.925) and a 250 kHz square wave. The comparator is auto-zeroed while
 its input capacitor follows the sense node during the high half of the reference, and the
@@ -352,38 +354,37 @@ cycles (38.0 us) and starts when READY rises after reset or on a rising edge of 
 
 ### 10.1 Loop results
 
-The table below gives the tuning loop's figures at every corner from `signoff run
-signoff/bbf.toml` (bench `tune`), with the Q = 1.31 section extracted, the tuner's cells as
-transistors and the logic through d_cosim. Each run starts from both supplies at zero with
-RESETN and AUTO high and CODE_IN at 12, and ends after DONE. The f-3dB is read by an AC run
-of the channel on its own fixture at the code that the loop chose.
+The table below gives the tuning loop's figures at every corner from the bench `tune`
+(`signoff sim signoff/bbf.toml tune --corner tt,slow,fast,cold -j 4`), with the Q = 1.31
+section extracted, the tuner's cells as transistors (schematic) and the logic through
+d_cosim. Each run starts from both supplies at zero with RESETN and AUTO high and CODE_IN
+at 12, and ends 48 us after the ramp's start; the idle figures are read 2 to 5 us after
+DONE. The f-3dB is read by an AC run of the channel on its own fixture at the code that the
+loop chose. The clean-clone CI run of the same commit repeats these runs.
 
 | Figure | Limit | tt | slow | fast | cold |
 | --- | --- | --- | --- | --- | --- |
-| Code chosen by the loop |  | 12 * | 18 | 2 * | 16 |
-| f-3dB at that code (MHz) | 1.84 to 2.16 |  | 1.7586 |  | 1.9632 |
-| DONE after both supplies' ramp (us) | at most 60 | 41.75 * | 41.96 | 41.38 * | 42.64 |
-| DONE rises in the run, project row | 1 |  | 1 |  | 1 |
-| Tuner supply from VDD after DONE (uA), project row | at most 20 |  | 5.56 |  | 6.23 |
-| Output with the idle tuner against the channel alone (uA), project row | +-0.1 |  | 0.0001 |  | -0.0000 |
-| Drift of f-3dB at the held code (%/C), project row | +-0.17 |  | -0.146 |  | -0.127 |
-| f-3dB at the other end of the temperature range (MHz) |  |  | 2.0276 at -20 C |  | 1.7008 at 85 C |
+| Code chosen by the loop |  | 12 | 26 | 2 | 17 |
+| Code that the detector's readings call for (`doc/readings.md`) |  | 12 | 27 | 2 | 17 |
+| f-3dB at that code (MHz) | 1.84 to 2.16, aim 1.92 to 2.08 | 1.9943 | 1.9782 | 1.9813 | 1.9972 |
+| DONE after both supplies' ramp (us) | at most 60 | 41.71 | 41.96 | 41.39 | 42.64 |
+| DONE rises in the run, project row | 1 | 1 | 1 | 1 | 1 |
+| Tuner supply from VDD after DONE (uA), project row | at most 20 | 7.59 | 5.57 | 10.34 | 6.24 |
+| Output with the idle tuner against the channel alone (uA), project row | +-0.1 | -0.0002 | -0.0003 | -0.0002 | -0.0000 |
+| Drift of f-3dB at the held code (%/C), project row | +-0.17 |  | -0.143 |  | -0.127 |
+| f-3dB at the other end of the temperature range (MHz) |  |  | 2.2748 at -20 C |  | 1.7307 at 85 C |
 | VREF followers' phase margin, worst of VL and VD (deg), bench `tune_loop` | at least 45 | 58.9 | 60.9 | 55.9 | 61.3 |
 
-The runs at tt and fast had not finished in that clean-clone run when this page was written,
-because each takes about 55 CPU minutes. The figures marked * come from design runs of the
-same loop before the last change to the comparator's idle bias (extracted section, a 76 us
-run, `bbf/tune.py` power_up), which read the code from the trial sequence on TCODE. At cold
-the loop chose code 16 where the readings call for 17 (1.963 MHz, inside the 4 % aim).
-
-In the design runs the loop chose the codes that the detector's readings call for at tt and
-fast, which lie within 1 % of 2 MHz (`doc/readings.md`), and at cold it lands one code low
-at 1.963 MHz. At slow it chose code 18 in place of 27: the comparator
-read "above" at the trial codes 24 and 20, whose readings lie 12 and 25 % below K, so the
-effective threshold sat near 0.68 of the reference step. The loop's f-3dB row is therefore
-missed at slow and stands on the pending list while the cause is found. The held code
-drifts with temperature as the review expected, so the receiver must run TUNE again whenever
-the die temperature has moved by more than 20 C since the last run.
+The loop chose the code that the detector's readings call for at tt, fast and cold, and one
+code low at slow, which stays inside the 4 % aim: it read "above" at code 27, whose reading
+in the record lies 1.9 % below K. The record leaves out the channel's output admittance,
+which raises the sensed amplitude by about 1.8 % (section 10.2), enough to put code 27 at
+the threshold. A run of the whole loop with the gear rule in place of the trapezoidal one (tt, 52 us)
+chose the same code 12 with DONE at 41.71 us. Before the dump node had its own follower, the
+loop chose code 18 at slow (1.759 MHz): the dump current's step at every TP edge moved VL and
+set the detector early (bbf design failures, note 42). The held code drifts with temperature
+as the review expected, so the receiver must run TUNE again whenever the die temperature has
+moved by more than 20 C since the last run.
 
 ### 10.2 Detector reading
 
