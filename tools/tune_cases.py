@@ -48,7 +48,7 @@ def write_doc(results, command):
                     f"{figures['code_before_run']} | {done} | {code} | {f3db} | {figures['code_at_end']} |")
     reasons = [f"- {name} at {CORNERS[name][0]}: {CORNERS[name][1]}." for name in results]
     missing = [name for name in CORNERS if name not in results]
-    not_run = f"The cases {', '.join(missing)} were not run for this record." if missing else "Every case was run."
+    not_run = f"The cases {', '.join(missing)} have no finished run in this record." if missing else "Every case was run."
     DOC.write_text(f"""# Tuning loop cases
 
 Each case below is one transient of the I channel with bbf_tune from both supplies at zero,

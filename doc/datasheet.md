@@ -140,9 +140,10 @@ power-up rows are project rows. The offset breakdown by block and device group i
 `model` of the same run (section 8).
 
 The run ended SIGNOFF OPEN. The shape at 4 times f-3dB misses at slow and stands on the
-pending list as out of reach, with five records of different techniques (section 14), the
-tuning loop's f-3dB rows miss at slow (section 10.1), and the stretch row is missed. Every
-other row is met.
+pending list as out of reach, with five records of different techniques (section 14), and
+the stretch row is missed. Every other row is met; the tuning loop's rows come from the
+`signoff sim` runs of section 10.1 on the tuner's cells with the dump follower, which meet
+its f-3dB row and its 4 % aim at every corner.
 
 Of the planted faults, the exchanged C1 and C2 of the Q = 1.31 section move f-3dB at the
 default code to 1.438 MHz (row f3db_default), the OTA's pair lead left out raises the passband
@@ -567,8 +568,8 @@ Every row not met, and every part of the specification not built, stands in
 | ff MOS with best-case passives at 85 C and 3.0 V | passband 0.94 dB, -3.09 dB at 4 x f-3dB (schematic) | the integrator delay is longest against 1/w0 at 85 C |
 | ss MOS with best-case passives at 85 C | passband 0.93 dB, -1.08 and -3.32 dB at 2 and 4 x f-3dB (schematic) | the same |
 | Mixer of 20 pF | -6.32 dB at 4 x f-3dB at tt (schematic) | the input follower's impedance rises as an inductance above f-3dB |
-| Tuning loop's f-3dB at slow | code 18, 1.759 MHz against 1.84 to 2.16 MHz (and the 4 % aim) | the dump current steps VL at every TP edge and the comparator trips on the spike (section 10.1); a dump on a follower of its own is the fix, shown in a design run at slow and not yet in the cells |
-| Tuning loop cases outside sign-off | bias_absent and vddd_off met; vdd_late, vddd_late and tune_repeat not run | each is a transient of the whole channel with the tuner of about 35 CPU minutes (`make tune-cases`, `doc/tune_cases.md`) |
+| CI time | about an hour against the 30 minutes that release 3 asks | the tune bench's transient takes 34 to 50 minutes a corner (bbf design failures, note 43) |
+| Tuning loop cases outside sign-off | bias_absent (tt, no run) and vddd_off (slow, code 26 held) met; vdd_late, vddd_late and tune_repeat have no result | each is a transient of the whole channel with the tuner; the three 80 us cases were stopped by the 90-minute limit of an ngspice run (`make tune-cases`, `doc/tune_cases.md`) |
 | Tuning loop under mismatch | not built | the model's loop error, the Q channel against the I channel with independent seeds |
 
 The 4 x shape row carries five records of different techniques (in `doc/records/`: a fit of
