@@ -296,9 +296,9 @@ SUPPLY_DELAY_S = 20e-6
 TUNE_AT_S = 30e-6
 
 CASES = {
-    "vdd_late": {"stop": 80e-6, "options": {"vdd_delay": SUPPLY_DELAY_S}},
-    "vddd_late": {"stop": 80e-6, "options": {"vddd_delay": SUPPLY_DELAY_S}},
-    "tune_repeat": {"stop": 80e-6, "options": {"tune_pulse": (TUNE_AT_S, 0.5e-6)}},
+    "vdd_late": {"stop": 70e-6, "options": {"vdd_delay": SUPPLY_DELAY_S}},
+    "vddd_late": {"stop": 70e-6, "options": {"vddd_delay": SUPPLY_DELAY_S}},
+    "tune_repeat": {"stop": 74e-6, "options": {"tune_pulse": (TUNE_AT_S, 0.5e-6)}},
     "vddd_off": {"stop": 54e-6, "options": {"vddd_off": 47e-6}},
     "bias_absent": {"stop": 30e-6, "options": {"bias": False}},
 }

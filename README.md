@@ -86,11 +86,8 @@ temperature has moved by more than 20 C since the last run.
 
 ## 3. Results
 
-The figures below come from `signoff run signoff/bbf.toml` on the cells of commit 7c0acc7
-(run folder build/signoff/bbf of a clean clone, the run of `.ci/run`), except the rows of
-the benches `tune` and `tune_loop`, which come from `signoff sim` runs of those benches at
-every corner on the tuner's cells of commit 2a5ad8a (the channel's cells are those of
-7c0acc7), with the transistor
+The figures below come from `signoff run signoff/bbf.toml` on the cells of commit 388eec0
+(run folder build/signoff/bbf of a clean clone, the run of `.ci/run`), with the transistor
 schematics of cf, bota, bias_dac, biquad_lq and the tuner's cells carrying estimated wire
 loads, the extracted layout of biquad_hq (capacitance only), and the tuning logic through
 d_cosim. The model rows come from the bench `model` of the same run, whose model is built
@@ -139,8 +136,9 @@ The summary below gives the worst corner of each row, all from that run.
 
 The loop chose the code that the detector's readings call for at tt, fast and cold, and one
 code low at slow (26 against 27), inside the 4 % aim (datasheet, section 10.1). Each `tune`
-run is a 48 us transient of the channel with the tuner and took 34 to 50 minutes a corner,
-so `.ci/run` takes about an hour, above its 30-minute aim (bbf design failures, note 43).
+run is a 48 us transient of the channel with the tuner and took 34 to 56 minutes a corner,
+so `.ci/run` took 81 minutes on a clean clone (with three other whole-loop runs sharing the
+cores), above its 30-minute aim (bbf design failures, note 43).
 
 The run ended SIGNOFF OPEN. The 4 x shape row misses at slow and stands on the pending list
 with five recorded techniques, because the integrator delay still moves over the corners

@@ -361,7 +361,8 @@ section extracted, the tuner's cells as transistors (schematic) and the logic th
 d_cosim. Each run starts from both supplies at zero with RESETN and AUTO high and CODE_IN
 at 12, and ends 48 us after the ramp's start; the idle figures are read 2 to 5 us after
 DONE. The f-3dB is read by an AC run of the channel on its own fixture at the code that the
-loop chose. The clean-clone CI run of the same commit repeats these runs.
+loop chose. `signoff run signoff/bbf.toml` in the clean-clone CI run of commit 388eec0
+gave the same figures.
 
 | Figure | Limit | tt | slow | fast | cold |
 | --- | --- | --- | --- | --- | --- |
@@ -568,7 +569,7 @@ Every row not met, and every part of the specification not built, stands in
 | ff MOS with best-case passives at 85 C and 3.0 V | passband 0.94 dB, -3.09 dB at 4 x f-3dB (schematic) | the integrator delay is longest against 1/w0 at 85 C |
 | ss MOS with best-case passives at 85 C | passband 0.93 dB, -1.08 and -3.32 dB at 2 and 4 x f-3dB (schematic) | the same |
 | Mixer of 20 pF | -6.32 dB at 4 x f-3dB at tt (schematic) | the input follower's impedance rises as an inductance above f-3dB |
-| CI time | about an hour against the 30 minutes that release 3 asks | the tune bench's transient takes 34 to 50 minutes a corner (bbf design failures, note 43) |
+| CI time | 81 minutes on a clean clone against the 30 minutes that release 3 asks | the tune bench's transient takes 34 to 56 minutes a corner (bbf design failures, note 43) |
 | Tuning loop cases outside sign-off | bias_absent (tt, no run) and vddd_off (slow, code 26 held) met; vdd_late, vddd_late and tune_repeat have no result | each is a transient of the whole channel with the tuner; the three 80 us cases were stopped by the 90-minute limit of an ngspice run (`make tune-cases`, `doc/tune_cases.md`) |
 | Tuning loop under mismatch | not built | the model's loop error, the Q channel against the I channel with independent seeds |
 

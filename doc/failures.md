@@ -450,7 +450,8 @@ Taken: the tune transient uses the trapezoidal rule (about 30 % less time than g
 5 to 7 us at tt) and ends at 48 in place of 52 us, with the idle current read 2 to 5 us
 after DONE. The code mux is now static NAND gates, so no node of it floats when the selects
 change. The loop chose the same code 12 at tt under both rules. With eight runs sharing the
-machine's cores, the bench still took 34 to 50 minutes a corner (`signoff sim` at the four
-corners, each beside the whole-loop cases), so CI stays above its 30-minute aim. The tuner has 563 MOS, of which the level shifters, the register with its
+machine's cores, the bench still took 34 to 56 minutes a corner (`signoff sim` at the four
+corners beside the whole-loop cases, and the clean-clone CI run of commit 388eec0, which
+took 81 minutes in all), so CI stays above its 30-minute aim. The tuner has 563 MOS, of which the level shifters, the register with its
 mux and the logic's buffers are three quarters; fewer of them, or a clock waveform whose
 edges the simulator need not resolve, would cut it further, and neither was tried.
