@@ -337,8 +337,7 @@ the bench or run that covers it.
      - moderate
      - A pull-down on the lvl_down input and an even number of inversions.
      - ``lvl_down.sp`` (VDD absent). The whole-loop case vdd_late of ``make
-       tune-cases`` has no result: its run was stopped by the 90-minute limit, and
-       a shorter second run had not ended when this table was written.
+       tune-cases`` at slow (one run, DONE 41.95 us after VDD's ramp, code 26).
    * - R28
      - A fixed sample phase does not rise with the code. At fast the loop ended on
        code 31.
