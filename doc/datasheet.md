@@ -570,7 +570,7 @@ Every row not met, and every part of the specification not built, stands in
 | ss MOS with best-case passives at 85 C | passband 0.93 dB, -1.08 and -3.32 dB at 2 and 4 x f-3dB (schematic) | the same |
 | Mixer of 20 pF | -6.32 dB at 4 x f-3dB at tt (schematic) | the input follower's impedance rises as an inductance above f-3dB |
 | CI time | 81 minutes on a clean clone against the 30 minutes that release 3 asks | the tune bench's transient takes 34 to 56 minutes a corner (bbf design failures, note 43) |
-| Tuning loop cases outside sign-off | bias_absent (tt, no run), vddd_off (slow, code 26 held) and vdd_late (slow, code 26) met; vddd_late not judged (its BUSY edge falls in VDDD's ramp, which the case does not count); tune_repeat has no result | each is a transient of the whole channel with the tuner; the three 80 us cases were stopped by the 90-minute limit of an ngspice run, and a second run ending at 70 to 74 us had not ended when this page was written (`make tune-cases`, `doc/tune_cases.md`) |
+| Tuning loop cases outside sign-off | bias_absent (tt, no run), vddd_off (slow, code 26 held) and vdd_late (slow, code 26) met; vddd_late not judged (its BUSY edge falls in VDDD's ramp, which the case does not count); tune_repeat has no result | each is a transient of the whole channel with the tuner; tune_repeat's 74 us run had not ended when this page was written (`make tune-cases`, `doc/tune_cases.md`) |
 | Tuning loop under mismatch | not built | the model's loop error, the Q channel against the I channel with independent seeds |
 
 The 4 x shape row carries five records of different techniques (in `doc/records/`: a fit of
