@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER  ?= tt
 
-.PHONY: all deps main test signoff check blocks pending layout rules logic flow start loop-start thd-mismatch readings tune-cases clean
+.PHONY: all deps main test signoff check blocks pending layout rules logic flow start loop-start tune-loop-start thd-mismatch readings tune-cases clean
 
 all: main
 
@@ -60,6 +60,12 @@ start: layout
 # operating-point start of the loop deck, after a change of its nets or cells
 loop-start:
 	$(PYTHON) tools/loop_start.py
+
+# operating-point start of the tune_loop deck, after a change of its nets or of
+# the cells of the channel or the tuner
+tune-loop-start: layout
+	-signoff sim signoff/bbf.toml tune_loop --corner cold,tt,fast --samples 0 --out build/start/tune_loop
+	$(PYTHON) -m bbf.deck_start build/start/tune_loop --bench tune_loop --folder build/start/tune_loop_op
 
 # THD at fast over 20 mismatch samples, outside CI (doc/thd_mismatch.md)
 thd-mismatch:

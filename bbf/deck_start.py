@@ -1,14 +1,18 @@
 # =============================================================================
-# deck_start.py : operating-point start of the ac and idle decks
+# deck_start.py : operating-point start of the channel's decks
 # =============================================================================
-"""Write benches/deck_start.inc from the channel's operating points.
+"""Write a deck's .nodeset start from its own operating points.
 
-Reads the ac bench's decks as sign-off wrote them (extracted section included)
-at cold, tt and fast, from the folder of
-    signoff sim signoff/bbf.toml ac --corner cold,tt,fast --samples 0 --out FOLDER
-and runs each without a start to its operating point.
+Reads a bench's decks as sign-off wrote them (extracted section included) from
+the folder of
+    signoff sim signoff/bbf.toml BENCH --corner CORNERS --samples 0 --out FOLDER
+and runs each without a start to its operating point. The ac bench (also read
+by the idle deck) takes the channel's levels at cold, tt and fast, one block
+for each supply. The tune_loop bench takes every net of the channel and the
+tuner in each of its five states (state_blocks).
 """
 import argparse
+import concurrent.futures
 import pathlib
 import re
 import sys
@@ -16,17 +20,26 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from bbf import sim  # noqa: E402
 
-START = "benches/deck_start.inc"
-BENCH = "ac"
-
 # The decks tell the corners apart by their supply alone, so slow (3.0 V)
 # starts from cold, which converges there in a few iterations as well.
 CORNERS = {"cold": 3.0, "tt": 3.3, "fast": 3.6}
 
-# Only the channel's own nets carry a start. KLU cannot hold a nodeset on a
-# net with no diagonal entry (the bench's source nodes), and ngspice then
-# aborts the operating point.
+# Only the nets of the channel (and of the tuner in tune_loop) carry a start. KLU cannot hold a nodeset on a net with no diagonal entry, and ngspice
+# then aborts the operating point: the bench's source nodes, and a net between
+# rppd resistors alone (the comparator stages' H).
 CHANNEL_NET = re.compile(r"^v\((xdut\.[^#()\s]+)\)$")
+TUNER_NET = re.compile(r"^v\(((?:xdut|xcore|xfoll|xfold|xinj|xpor)\.[^#()\s]+"
+                       r"|iin|iouti|ioutq|outi|outq|vref|ibias|tbias|vla|vlb|vda|vdb|ready|porn|dec)\)$")
+NO_DIAGONAL = re.compile(r"\.h$")
+
+BENCHES = {
+    "ac": {"start": "benches/deck_start.inc", "corners": CORNERS, "nets": CHANNEL_NET,
+           "what": "operating-point start of the ac and idle decks"},
+    "tune_loop": {"start": "benches/tune_loop_start.inc", "corners": {"cold": 3.0, "tt": 3.3, "fast": 3.6},
+                  "nets": TUNER_NET,
+                  "rail_states": [1, 2, 3], "trial_states": [4, 5], "first_state": 4,
+                  "what": "operating-point start of the tune_loop deck"},
+}
 OLD_START = re.compile(r"^\s*\.(nodeset|if|elseif|else|endif)\b", re.I)
 
 
@@ -69,44 +82,162 @@ def read_raw(path):
     return dict(zip(names, values))
 
 
-def levels(deck, folder):
+def levels(deck, folder, pattern=CHANNEL_NET, seed=None, state=None):
+    """Levels of the nets that pattern names, from the deck's operating point. seed
+    maps a supply to .nodeset lines that start it, and state replaces the deck's
+    .param state."""
     title, body, vdd = circuit(deck)
+    if state is not None:
+        body = with_state(body, state)
     control = [".control", "set filetype=ascii", "op", "write op.raw", ".endc"]
-    sim.run_deck(folder, "op", title, body + control)
+    log = sim.run_deck(folder, "op", title, body + (seed(vdd) if seed else []) + control)
+    if "Transient op started" in log:
+        raise StartError(f"no operating point in {folder}: ngspice fell back to a transient one")
     nets = {}
     for name, value in read_raw(folder / "op.raw").items():
-        match = CHANNEL_NET.match(name)
-        if match:
+        match = pattern.match(name)
+        if match and not NO_DIAGONAL.search(match[1]):
             nets[match[1]] = value
     if not nets:
         raise StartError(f"no channel nets in {folder / 'op.raw'}")
     return vdd, nets
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("runs", help="folder of signoff sim for the ac bench at cold, tt and fast")
-    parser.add_argument("--folder", default="build/deck_start")
-    args = parser.parse_args()
+def with_state(body, state):
+    """The deck's lines with its one .param state set to state."""
+    result, found = [], 0
+    for line in body:
+        if re.match(r"^\.param\s+state\s*=", line, re.I):
+            line, found = f".param state = {state}", found + 1
+        result.append(line)
+    if found != 1:
+        raise StartError(f"expected one .param state in the deck, found {found}")
+    return result
 
-    runs = pathlib.Path(args.runs)
-    lines = [
-        "* " + "=" * 77,
-        "* deck_start.inc : operating-point start of the ac and idle decks",
-        "* " + "=" * 77,
-        f"* Generated by bbf/deck_start.py from the {BENCH} decks at {', '.join(CORNERS)}, code 12.",
-    ]
+
+def exact_lines(nets):
+    return [f".nodeset v({net})={value:.6f}" for net, value in sorted(nets.items())]
+
+
+def start_line(net, readings):
+    """.nodeset of one net on the rail (0, VDD/2 or VDD) that its level follows best
+    over the (vdd, level) readings."""
+    best = None
+    for share in (0, 0.5, 1):
+        offsets = [value - share * vdd for vdd, value in readings]
+        spread = max(offsets) - min(offsets)
+        if best is None or spread < best[0] - 1e-6:
+            best = (spread, share, sum(offsets) / len(offsets))
+    _, share, offset = best
+    rail = {0: "", 0.5: "vdd/2", 1: "vdd"}[share]
+    value = f"{offset:.3f}" if not rail else f"{{{rail}{offset:+.3f}}}"
+    return f".nodeset v({net})={value}"
+
+
+def banner(name, what):
+    return ["* " + "=" * 77, f"* {name} : {what}", "* " + "=" * 77]
+
+
+def supply_blocks(runs, bench, folder):
+    """One .if block of levels for each corner's supply."""
+    lines = banner(pathlib.Path(bench["start"]).name, bench["what"])
+    lines.append(f"* Generated by bbf/deck_start.py from the ac decks at {', '.join(bench['corners'])}, code 12.")
     keyword = ".if"
-    for corner, expected in CORNERS.items():
-        vdd, nets = levels(runs / "spec" / BENCH / corner / "run.sp", sim.ROOT / args.folder / corner)
+    for corner, expected in bench["corners"].items():
+        vdd, nets = levels(runs / "spec" / "ac" / corner / "run.sp", folder / corner)
         if abs(vdd - expected) > 1e-9:
             raise StartError(f"the {corner} deck runs at {vdd} V, not {expected} V")
         lines.append(f"{keyword} (vdd == {expected})")
         lines += [f".nodeset v({net})={value:.5f}" for net, value in sorted(nets.items())]
         keyword = ".elseif"
     lines.append(".endif")
-    (sim.ROOT / START).write_text("\n".join(lines) + "\n")
-    print(f"{START}: {len(CORNERS)} corners, {len(nets)} nets at {corner}")
+    return lines, len(nets)
+
+
+def channel_start(path, vdd):
+    """The channel's .nodeset lines of one supply's block in the ac decks' start."""
+    block, found = None, []
+    for line in sim.require_file(path, "channel start").read_text().splitlines():
+        supply = re.match(r"^\.(?:if|elseif)\s*\(vdd\s*==\s*([0-9.]+)\)", line)
+        if supply:
+            block = float(supply[1])
+        elif line.startswith(".endif"):
+            block = None
+        elif block is not None and abs(block - vdd) < 1e-9 and line.startswith(".nodeset v(xdut."):
+            found.append(line)
+    if not found:
+        raise StartError(f"{path} holds no channel levels at {vdd} V")
+    return found
+
+
+def state_blocks(runs, bench, name, folder):
+    """One .if block for each state of the deck. A reference state (code 31 at
+    every corner) takes each net on the rail that it follows between cold and
+    fast. A trial state runs at each corner's own code, so it takes the exact
+    levels of cold, tt and fast, one block for each supply; slow starts from
+    cold's. The first state at cold starts from the channel's own levels, the
+    other states there from its solution, and each state elsewhere from its
+    solution at cold."""
+    supplies = bench["corners"]
+    first, rail, trial = bench["first_state"], bench["rail_states"], bench["trial_states"]
+    deck = {corner: runs / "spec" / name / corner / "run.sp" for corner in supplies}
+
+    def solve(corner, state, seed):
+        vdd, nets = levels(deck[corner], folder / corner / f"state{state}", bench["nets"], seed=seed, state=state)
+        if abs(vdd - supplies[corner]) > 1e-9:
+            raise StartError(f"the {corner} deck runs at {vdd} V, not {supplies[corner]} V")
+        return vdd, nets
+
+    start = sim.ROOT / BENCHES["ac"]["start"]
+    solved = {("cold", first): solve("cold", first, lambda supply: channel_start(start, supply))}
+    base = exact_lines(solved[("cold", first)][1])
+    others = [state for state in rail + trial if state != first]
+    later = [("fast", state) for state in rail + trial] + [("tt", state) for state in trial]
+    # one ngspice run for each case, side by side
+    with concurrent.futures.ThreadPoolExecutor(len(later)) as pool:
+        for state, result in zip(others, pool.map(lambda state: solve("cold", state, lambda _: base), others)):
+            solved[("cold", state)] = result
+        seeds = {state: exact_lines(solved[("cold", state)][1]) for state in rail + trial}
+        for case, result in zip(later, pool.map(lambda case: solve(case[0], case[1], lambda _: seeds[case[1]]), later)):
+            solved[case] = result
+
+    lines = banner(pathlib.Path(bench["start"]).name, bench["what"])
+    lines.append("* Generated by bbf/deck_start.py from operating points at cold, tt and fast.")
+    keyword, count = ".if", 0
+    for state in rail:
+        readings = [solved[("cold", state)], solved[("fast", state)]]
+        common = sorted(set.intersection(*(set(nets) for _, nets in readings)))
+        lines.append(f"{keyword} (state == {state})")
+        lines += [start_line(net, [(vdd, nets[net]) for vdd, nets in readings]) for net in common]
+        keyword, count = ".elseif", max(count, len(common))
+    for state in trial:
+        lines.append(f"{keyword} (state == {state})")
+        inner = ".if"
+        for corner, vdd in supplies.items():
+            lines.append(f"{inner} (vdd == {vdd})")
+            lines += [f".nodeset v({net})={value:.5f}" for net, value in sorted(solved[(corner, state)][1].items())]
+            inner = ".elseif"
+        lines.append(".endif")
+        keyword = ".elseif"
+    lines.append(".endif")
+    return lines, count
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("runs", help="folder of signoff sim for the bench at its corners")
+    parser.add_argument("--bench", choices=sorted(BENCHES), default="ac")
+    parser.add_argument("--folder", default="build/deck_start")
+    args = parser.parse_args()
+
+    bench = BENCHES[args.bench]
+    runs, folder = pathlib.Path(args.runs), sim.ROOT / args.folder
+    if args.bench == "ac":
+        lines, count = supply_blocks(runs, bench, folder)
+    else:
+        lines, count = state_blocks(runs, bench, args.bench, folder)
+    (sim.ROOT / bench["start"]).write_text("\n".join(lines) + "\n")
+    print(f"{bench['start']}: {len(bench['corners'])} corners, {count} nets")
 
 
 if __name__ == "__main__":

@@ -17,6 +17,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from bbf import sim  # noqa: E402
+from bbf.deck_start import start_line  # noqa: E402
 
 DECK = "benches/loop.sp"
 START = "benches/loop_start.inc"
@@ -55,20 +56,6 @@ def levels(corner, folder, title, body):
     if vdd is None:
         raise sim.SimulationError(f"no vdd level in {run.folder / 'op_nodes.txt'}")
     return vdd, values
-
-
-def start_line(net, readings):
-    """.nodeset of one net on the rail (0, VDD/2 or VDD) that its level follows best."""
-    best = None
-    for share in (0, 0.5, 1):
-        offsets = [value - share * vdd for vdd, value in readings]
-        spread = max(offsets) - min(offsets)
-        if best is None or spread < best[0] - 1e-6:
-            best = (spread, share, sum(offsets) / len(offsets))
-    _, share, offset = best
-    rail = {0: "", 0.5: "vdd/2", 1: "vdd"}[share]
-    value = f"{offset:.3f}" if not rail else f"{{{rail}{offset:+.3f}}}"
-    return f".nodeset v({net})={value}"
 
 
 def main():
