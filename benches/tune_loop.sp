@@ -18,10 +18,10 @@ bbf tuning loop VREF followers' margin in place
 * 1 and 2 are the reference at code 31 (KREF high) with AZ closed and TP high
 * or low, 3 its last low half with AZ open, 4 and 5 a trial at the corner's
 * code with AZ open and TP high or low. The trial code is the one that the tune
-* bench's search ends on (tt 12, fast 2, cold 17, and slow 26, which the
+* bench's search ends on (tt 12, fast 2, cold 16, and slow 26, which the
 * control block sets, because slow and cold share their supply).
 .param state = 1
-.param trial = {vdd > 3.45 ? 2 : (vdd > 3.15 ? 12 : 17)}
+.param trial = {vdd > 3.45 ? 2 : (vdd > 3.15 ? 12 : 16)}
 .param tp    = {state == 1 || state == 4}
 .param kref  = {state <= 3}
 .param az    = {state <= 2}

@@ -53,6 +53,14 @@ XCNG   NG   VSS  cap_cmim w=36u l=36u                    ; 2 pF against the tail
 * after EN fell. From VSS it settles within 3 us, well before AZ opens.
 XNGO   NG   ENB  VSS  VSS sg13_hv_nmos w=1u  l=0.45u
 
+* The decision stage and its level stage hang on a line of their own. On NG
+* their swings moved the first stage's tail, which the floating gates follow
+* while AZ is open, and through the 1 pF input capacitors the comparator loaded
+* VL with a negative conductance near the VL follower's crossover.
+XBP3   NGD  PB   VDD  VDD sg13_hv_pmos w=12u l=2u        ; equal to XBP1
+XBN3   NGD  NGD  VSS  VSS sg13_hv_nmos w=20u l=4u ng=2   ; local diode, 10 units
+XNGDO  NGD  ENB  VSS  VSS sg13_hv_nmos w=1u  l=0.45u     ; as XNGO
+
 * ------------------------------------------------------------
 * Comparator input
 * ------------------------------------------------------------
@@ -82,12 +90,12 @@ XOMA   OM   D4B  OT   VSS sg13_hv_nmos w=4u  l=0.5u
 XOMB   O4   D4A  OT   VSS sg13_hv_nmos w=4u  l=0.5u
 XOPA   OM   OM   VDD  VDD sg13_hv_pmos w=4u  l=0.5u
 XOPB   O4   OM   VDD  VDD sg13_hv_pmos w=4u  l=0.5u
-XOMT   OT   NG   VSS  VSS sg13_hv_nmos w=80u l=4u ng=8   ; 40 units, 10 uA
+XOMT   OT   NGD  VSS  VSS sg13_hv_nmos w=80u l=4u ng=8   ; 40 units, 10 uA
 
 * O4 falls only to about 1.8 V, where XOMB leaves saturation, so a PMOS
 * against a 2.5 uA sink turns it into a logic level.
 XOSP   SN1  O4   VDD  VDD sg13_hv_pmos w=2u  l=0.45u     ; on below about 2.5 V
-XOSN   SN1  NG   VSS  VSS sg13_hv_nmos w=20u l=4u ng=2   ; 10 units, 2.5 uA
+XOSN   SN1  NGD  VSS  VSS sg13_hv_nmos w=20u l=4u ng=2   ; 10 units, 2.5 uA
 XOBP   SN2  SN1  VDD  VDD sg13_hv_pmos w=1u  l=0.45u
 XOBN   SN2  SN1  VSS  VSS sg13_hv_nmos w=0.5u l=0.45u
 XOCP   SET  SN2  VDD  VDD sg13_hv_pmos w=1u  l=0.45u

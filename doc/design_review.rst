@@ -22,7 +22,7 @@ form, which tuned a replica OTA. R20 to R23 read that plan against the landed
 cells and led to a phase decision on the channel itself, R24 to R27 moved the
 decision to magnitude, and R28 to R31 set what the magnitude detector must show.
 R15 to R19 were read again against the final plan, and their rows say what still
-applies.
+applies. Reviews of the landed tuning loop added L5 and later cases.
 
 2. Findings
 ===========
@@ -274,8 +274,9 @@ the bench or run that covers it.
      - EN switches the injection, the two local VREF followers (VL and the dump
        node VD) and the comparator; 13 lvl_up and 2 lvl_down carry every line; the
        followers have their own stability row.
-     - ``tune_loop`` (row loop_vref_pm at every corner, both followers with their
-       loads); the tuner's supply current after DONE in ``tune``.
+     - ``tune_loop`` (row loop_vref_pm at every corner, both followers on the I
+       channel in five states of a run); the tuner's supply current after DONE in
+       ``tune``.
    * - R20
      - A replica's gm/C moves against the channel's f-3dB by -3.9 to +5.5 % over
        the corners and crossings, which uses up the 8 % row at ss MOS with
@@ -370,3 +371,9 @@ the bench or run that covers it.
        period, where the auto-zero opens.
      - ``logic`` (the auto-zero's opening cycle); the reference's settling in
        ``tune_sense.sp``.
+   * - L5
+     - With AZ open the comparator's decision stage loaded VL with a negative
+       conductance through NG, and the VL follower kept 14.6 deg at cold.
+     - serious
+     - The decision stage has a bias line of its own.
+     - ``tune_loop`` (five states of a run).

@@ -93,7 +93,10 @@ loads, the extracted layout of biquad_hq (capacitance only), and the tuning logi
 d_cosim. The model rows come from the bench `model` of the same run, whose model is built
 from block runs at each corner. The datasheet in `doc/datasheet.md` gives every corner.
 
-The summary below gives the worst corner of each row, all from that run.
+The summary below gives the worst corner of each row, all from that run except the tuning
+loop's rows and the followers' margins, which come from `signoff sim` runs of the benches
+`tune` and `tune_loop` at the four corners on the cells with the comparator's repair
+(datasheet, section 10.1).
 
 | Row | Bench | From | Limit | Result | Worst at |
 | --- | --- | --- | --- | --- | --- |
@@ -123,19 +126,20 @@ The summary below gives the worst corner of each row, all from that run.
 | Model against transistors, f-3dB at code 12 | `model` | model against transistors, section extracted | +-3 % | +0.13 to +1.04 % | slow |
 | Model passband gain at 100 kHz (project row) | `model` | model | +-0.5 dB | -0.025 dB | slow |
 | Dynamic range (stretch, model) | `model` | model | at least 60 dB | 55.8 to 57.2 dB, missed | slow |
-| -3 dB frequency at the tuning loop's code, and its 4 % aim (project row) | `tune` | transistors, Q = 1.31 section extracted, tuner cells, logic through d_cosim | 1.84 to 2.16 MHz, aim 1.92 to 2.08 MHz | 1.978 to 1.997 MHz (codes 12, 26, 2, 17) | slow |
+| -3 dB frequency at the tuning loop's code, and its 4 % aim (project row) | `tune` | transistors, Q = 1.31 section extracted, tuner cells, logic through d_cosim | 1.84 to 2.16 MHz, aim 1.92 to 2.08 MHz | 1.963 to 1.994 MHz (codes 12, 26, 2, 16) | cold |
 | Start-up to DONE | `tune` | as above | at most 60 us | 41.39 to 42.64 us | cold |
 | DONE rises in the run (project row) | `tune` | as above | 1 | 1 | every corner |
 | Tuner supply from VDD after DONE (project row) | `tune` | as above | at most 20 uA | 5.57 to 10.34 uA | fast |
 | Channel output with the idle tuner against the channel alone (project row) | `tune` | as above | +-0.1 uA | within 0.0003 uA | slow |
 | Drift of f-3dB at the held code (project row) | `tune` | transistors, Q = 1.31 section extracted | +-0.17 %/C | -0.143 %/C at slow, -0.127 %/C at cold | slow |
-| Phase margin of the VL and VD followers | `tune_loop` | transistors, tuner cells | at least 45 deg | 55.9 deg | fast |
+| Phase margin of the VL and VD followers, I channel in place, five states of a run | `tune_loop` | transistors, Q = 1.31 section extracted, tuner cells | at least 45 deg | 53.4 deg | fast |
 | Detector reading's rise and margin over K (project rows) | `codes` | transistors, Q = 1.31 section extracted | at least 0.003 each | 0.0178 and 0.0343 | slow, cold |
 | Logic testbench failures, reset unknowns | `logic`, `logic_reset` | Icarus | 0 | 0 and 0 | |
 | Flow violations, slack at slow and fast with 5 % derate | `flow` | routed logic, OpenSTA | 0, at least 0 ns | 0, 0.629 ns and 0.233 ns | fast |
 
-The loop chose the code that the detector's readings call for at tt, fast and cold, and one
-code low at slow (26 against 27), inside the 4 % aim (datasheet, section 10.1). Each `tune`
+The loop chose the code that the detector's readings call for at tt and fast, and one code
+low at slow (26 against 27) and at cold (16 against 17), inside the 4 % aim (datasheet,
+section 10.1). Each `tune`
 run is a 48 us transient of the channel with the tuner and took 34 to 56 minutes a corner,
 so `.ci/run` took 81 minutes on a clean clone (with three other whole-loop runs sharing the
 cores), above its 30-minute aim (bbf design failures, note 43).
@@ -172,7 +176,7 @@ list `signoff/pending`.
 | `make logic` | the tuning logic's self-checking bench and reset test in Icarus |
 | `make flow` | the tuning logic through the kit's stock OpenROAD flow into `build/flow/`, with the slack at slow and fast |
 | `make thd-mismatch` | THD at fast over 20 mismatch samples (`doc/thd_mismatch.md`) |
-| `make start`, `make loop-start` | the operating-point starts of the `ac` and `idle` decks and of the `loop` deck, after a cell or layout change |
+| `make start`, `make loop-start`, `make tune-loop-start` | the operating-point starts of the `ac` and `idle` decks, of the `loop` deck and of the `tune_loop` deck, after a cell or layout change |
 
 `make check` is the test command that CI runs (`.ci/run`).
 

@@ -142,8 +142,8 @@ power-up rows are project rows. The offset breakdown by block and device group i
 The run ended SIGNOFF OPEN. The shape at 4 times f-3dB misses at slow and stands on the
 pending list as out of reach, with five records of different techniques (section 14), and
 the stretch row is missed. Every other row is met; the tuning loop's rows come from the
-`signoff sim` runs of section 10.1 on the tuner's cells with the dump follower, which meet
-its f-3dB row and its 4 % aim at every corner.
+`signoff sim` runs of section 10.1 on the tuner's cells with the comparator's repair, which
+meet its f-3dB row and its 4 % aim at every corner.
 
 Of the planted faults, the exchanged C1 and C2 of the Q = 1.31 section move f-3dB at the
 default code to 1.438 MHz (row f3db_default), the OTA's pair lead left out raises the passband
@@ -358,35 +358,39 @@ cycles (38.0 us) and starts when READY rises after reset or on a rising edge of 
 The table below gives the tuning loop's figures at every corner from the bench `tune`
 (`signoff sim signoff/bbf.toml tune --corner tt,slow,fast,cold -j 4`), with the Q = 1.31
 section extracted, the tuner's cells as transistors (schematic) and the logic through
-d_cosim. Each run starts from both supplies at zero with RESETN and AUTO high and CODE_IN
-at 12, and ends 48 us after the ramp's start; the idle figures are read 2 to 5 us after
-DONE. The f-3dB is read by an AC run of the channel on its own fixture at the code that the
-loop chose. `signoff run signoff/bbf.toml` in the clean-clone CI run of commit 388eec0
-gave the same figures.
+d_cosim, on the cells with the comparator's decision stage on its own bias line (section
+10.3). Each run starts from both supplies at zero with RESETN and AUTO high and CODE_IN at
+12, and ends 48 us after the ramp's start. The idle figures are read 2 to 5 us after DONE.
+The f-3dB is read by an AC run of the channel on its own fixture at the code that the loop
+chose. The followers' margins come from the bench `tune_loop` at the four corners on the
+same cells.
 
 | Figure | Limit | tt | slow | fast | cold |
 | --- | --- | --- | --- | --- | --- |
-| Code chosen by the loop |  | 12 | 26 | 2 | 17 |
+| Code chosen by the loop |  | 12 | 26 | 2 | 16 |
 | Code that the detector's readings call for (`doc/readings.md`) |  | 12 | 27 | 2 | 17 |
-| f-3dB at that code (MHz) | 1.84 to 2.16, aim 1.92 to 2.08 | 1.9943 | 1.9782 | 1.9813 | 1.9972 |
-| DONE after both supplies' ramp (us) | at most 60 | 41.71 | 41.96 | 41.39 | 42.64 |
+| f-3dB at that code (MHz) | 1.84 to 2.16, aim 1.92 to 2.08 | 1.9943 | 1.9782 | 1.9813 | 1.9632 |
+| DONE after both supplies' ramp (us) | at most 60 | 41.70 | 41.96 | 41.39 | 42.64 |
 | DONE rises in the run, project row | 1 | 1 | 1 | 1 | 1 |
 | Tuner supply from VDD after DONE (uA), project row | at most 20 | 7.59 | 5.57 | 10.34 | 6.24 |
-| Output with the idle tuner against the channel alone (uA), project row | +-0.1 | -0.0002 | -0.0003 | -0.0002 | -0.0000 |
+| Output with the idle tuner against the channel alone (uA), project row | +-0.1 | -0.0002 | -0.0003 | -0.0002 | -0.0001 |
 | Drift of f-3dB at the held code (%/C), project row | +-0.17 |  | -0.143 |  | -0.127 |
-| f-3dB at the other end of the temperature range (MHz) |  |  | 2.2748 at -20 C |  | 1.7307 at 85 C |
-| VREF followers' phase margin, worst of VL and VD (deg), bench `tune_loop` | at least 45 | 58.9 | 60.9 | 55.9 | 61.3 |
+| f-3dB at the other end of the temperature range (MHz) |  |  | 2.2748 at -20 C |  | 1.7008 at 85 C |
+| VREF followers' phase margin, worst of VL and VD in five states of a run (deg), bench `tune_loop` | at least 45 | 55.6 | 56.8 | 53.4 | 58.2 |
 
-The loop chose the code that the detector's readings call for at tt, fast and cold, and one
-code low at slow, which stays inside the 4 % aim: it read "above" at code 27, whose reading
-in the record lies 1.9 % below K. The record leaves out the channel's output admittance,
-which raises the sensed amplitude by about 1.8 % (section 10.2), enough to put code 27 at
-the threshold. A run of the whole loop with the gear rule in place of the trapezoidal one (tt, 52 us)
-chose the same code 12 with DONE at 41.71 us. Before the dump node had its own follower, the
-loop chose code 18 at slow (1.759 MHz): the dump current's step at every TP edge moved VL and
-set the detector early (bbf design failures, note 42). The held code drifts with temperature
-as the review expected, so the receiver must run TUNE again whenever the die temperature has
-moved by more than 20 C since the last run.
+The loop chose the code that the detector's readings call for at tt and fast, and one code
+low at slow and at cold, which stays inside the 4 % aim. At slow it read "above" at code
+27, whose reading in the record lies 1.9 % below K. The record leaves out the channel's
+output admittance, which raises the sensed amplitude by about 1.8 % (section 10.2), enough
+to put code 27 at the threshold. At cold code 17 lies 2.6 % below K in the record, about
+0.9 % with the output admittance, and the run read it as above (bbf design failures, note
+44). A run of the whole loop with the gear rule in place of the trapezoidal one (tt, 52 us,
+on the cells before the comparator's repair) chose the same code 12 with DONE at 41.71 us.
+Before the dump node had its own follower, the loop chose code 18 at slow (1.759 MHz): the
+dump current's step at every TP edge moved VL and set the detector early (bbf design
+failures, note 42). The held code drifts with temperature as the review expected, so the
+receiver must run TUNE again whenever the die temperature has moved by more than 20 C since
+the last run.
 
 ### 10.2 Detector reading
 
@@ -407,7 +411,12 @@ amplitude by about 1.8 % against the record's 0.45 pF estimate; the record does 
 
 The block figures below come from design runs outside sign-off on the schematic
 (`python3 tools/blocksim.py DECK --corner C`), and the two followers' margins from the bench
-`tune_loop` (`signoff sim signoff/bbf.toml tune_loop`, schematic cells).
+`tune_loop` (`signoff sim signoff/bbf.toml tune_loop`). That bench opens each follower at
+its FB pin with the I channel (Q = 1.31 section extracted) on IOUT_I and the tuner's cells
+as schematics, in five states of a run: the reference at code 31 with AZ closed and TP high
+or low, its last low half with AZ open, and a trial at the code that the corner's search
+ends on with AZ open and TP high or low. While AZ is open the comparator sits at its
+decision point, with each stage gate at the level of the last auto-zero.
 
 | Figure | tt | slow | fast | cold | Deck |
 | --- | --- | --- | --- | --- | --- |
@@ -416,15 +425,23 @@ The block figures below come from design runs outside sign-off on the schematic
 | Test current step, +I_T to -I_T (uA) | 19.39 | 19.25 | 19.56 | 19.18 | `tune_inj.sp` |
 | Reference ratio K | 0.92505 | 0.92507 | 0.92503 | 0.92506 | `tune_inj.sp` |
 | Injection leakage into IIN, EN low | 0.27 fA | 0.28 pA | 16 fA | -0.12 fA | `tune_inj.sp` |
-| VL follower phase margin, 0.42 and 1 pF on the channel's output (deg) | 58.9, 61.1 | 60.9, 62.9 | 56.6, 59.1 | 61.3, 63.5 | `tune_loop.sp` |
-| Dump (VD) follower phase margin, TP high and low (deg) | 66.7, 58.9 | 68.9, 61.8 | 64.2, 55.9 | 68.7, 62.2 | `tune_loop.sp` |
+| VL follower phase margin, worst of the five states (deg) | 55.6 | 56.8 | 53.4 | 58.2 | `tune_loop.sp` |
+| Dump (VD) follower phase margin, trial with TP high and low (deg) | 66.9, 59.1 | 69.0, 61.9 | 64.4, 56.1 | 68.8, 62.3 | `tune_loop.sp` |
 | Tuner supply current, logic at reset (uA) | 7.59 | 5.56 | 10.33 | 6.24 | own deck, `doc/records/tuner_2_startup_current.md` |
+
+The comparator's decision stage and its level stage have a bias line of their own, apart
+from the four preamplifier stages. While AZ is open the first stage's gates float on the
+1 pF input capacitors, and on a shared line the decision stage's swings came back through
+them onto VL and left the VL follower 14.6 deg at cold (bbf design failures, note 44).
 
 The comparator's offset after auto-zero, over 20 mismatch seeds, reads -0.023 mV mean and
 0.066 mV sigma at tt and -0.004 mV and 0.043 mV at cold, with a worst sample of -0.159 mV
-against the 0.3 mV budget (`doc/records/tuner_1_comparator_offset_mismatch.md`). The
-sense path decides correctly for a 2 MHz tone 0.5 % above and 0.5 % below the reference
-level at every corner (`tune_sense.sp`, with a bench tone in place of the channel).
+against the 0.3 mV budget (`doc/records/tuner_1_comparator_offset_mismatch.md`). Those
+seeds ran on the cell before the decision stage had its own bias line. On the present cell
+with nominal devices the offset reads -0.020 mV at tt and -0.004 mV at cold, and the seeds
+were not rerun. The sense path decides correctly for a 2 MHz tone 0.5 % above and 0.5 %
+below the reference level at every corner on the present cell (`tune_sense.sp`, with a
+bench tone in place of the channel).
 
 ### 10.4 Logic
 

@@ -455,3 +455,38 @@ corners beside the whole-loop cases, and the clean-clone CI run of commit 388eec
 took 81 minutes in all), so CI stays above its 30-minute aim. The tuner has 563 MOS, of which the level shifters, the register with its
 mux and the logic's buffers are three quarters; fewer of them, or a clock waveform whose
 edges the simulator need not resolve, would cut it further, and neither was tried.
+
+## 44. The comparator loaded VL with a negative conductance while its auto-zero was open
+
+In a trial at cold the VL follower kept 14.6 deg of phase margin with TP high, 33.5 deg with
+TP low and 33.0 deg in the reference's last low half, where AZ is open as in every trial
+(tune_loop with the I channel in place at code 17 and the comparator at its decision point).
+The bench had held AZ closed and stood in 0.42 or 1 pF for the channel, and read 61.3 deg.
+The follower alone, with 10 or 100 fF on VL, no comparator and -10 to +10 uA of sense
+current, kept 61 to 71 deg at cold, so its compensation was not the cause. With 10 uA and 0.42 pF in place of the channel, the
+sense path presented a negative conductance at VL from about 17 to 45 MHz while AZ was open
+(-77 uS at 32 MHz at cold) and none while AZ was closed. It vanished when the comparator's
+bias line NG was held at AC ground, or with the decision stage left out. The decision stage
+and its level stage hung on NG with the four preamplifier stages. Their swings moved NG, the
+first stage's tail current followed, and with AZ open that stage's gates float on the 1 pF
+input capacitors, so the movement came back onto VL and the sense node through the gain of
+the preamplifier. Fix: the decision stage and its level stage hang on a bias line of their
+own (NGD, a copy of PB into a 10-unit diode, pulled to VSS while EN is low). A first version
+with 2 pF on NGD, as on NG, stopped the tune transient at fast with a timestep too small at
+2.35 us in the supply ramp, so NGD carries no capacitor.
+
+The bench itself needed three changes before its figures meant anything. With AZ open the
+comparator's gates have no DC path, and design runs left them wherever the operating point
+fell, so the reference's last low half at cold read 65 deg in one run and 33 deg in another. Inductors from each stage gate to
+its drain now hold the auto-zero level in the operating point and are open at the crossover.
+Without a shunt ngspice fell back to a transient operating point, which leaves those
+inductors unsettled, so the deck carries a 1 Gohm shunt on every net and refuses an
+operating point whose held gates sit off their drains. Each state needs its own start, and
+a start taken from another state cost 30 to 40 s of source stepping for every operating
+point.
+
+With the mended comparator the loop ends on code 16 at cold (1.963 MHz) in place of 17
+(1.997 MHz), with tt, slow and fast unchanged. The record reads code 17 2.6 % below K at
+cold, about 0.9 % once the channel's output admittance is counted, and the run read it as
+above. A run with 2 pF back on NGD also ended on 16, so the capacitor is not the cause. The
+cause was not isolated further. Both codes meet the f-3dB row and its 4 % aim.
