@@ -377,3 +377,9 @@ the bench or run that covers it.
      - serious
      - The decision stage has a bias line of its own.
      - ``tune_loop`` (five states of a run).
+   * - L6
+     - The documents returned the mixer and the load to VREF, which fails two
+       rows, and gave the 20 pF follower margin from an open outer loop.
+     - moderate
+     - Datasheet and README corrected.
+     - An ``ac`` run with both returns on VREF.

@@ -56,7 +56,7 @@ The pins of the top cell `bbf` are listed below.
 | --- | --- | --- |
 | IIN | input | signal current from the mixer, held at VREF |
 | IOUT | output | filtered current, non-inverting, unity gain |
-| VREF | input | VDD/2 reference, gates only |
+| VREF | input | VDD/2 reference, gates only, carries no signal return |
 | IBIAS | input | bias current, 10 uA into the pin |
 | CODE0..CODE4 | input | static tuning code, CMOS levels, CODE0 the LSB |
 | VDD, VSS | supply | 3.0 to 3.6 V |
@@ -77,7 +77,7 @@ The default code is 12. The pins of `bbf_tune` are listed below.
 | IOUT_I, IOUT_Q | input | outputs of the I and Q channels |
 | OUT_I, OUT_Q | output | the channels' outputs to the next stage, through equal series switches |
 | IBIAS | input | the tuner's own bias current, 10 uA into the pin |
-| VREF | input | VDD/2 reference, gates only |
+| VREF | input | VDD/2 reference, gates only, carries no signal return |
 | VDD, VDDD, VSS | supply | 3.0 to 3.6 V, 1.08 to 1.32 V |
 
 The held code follows the temperature of the run. At a fixed code f-3dB falls by about
@@ -113,7 +113,7 @@ loop's rows and the followers' margins, which come from `signoff sim` runs of th
 | f-3dB spread, sigma over mean, 40 samples | `ac` | transistors, Q = 1.31 section extracted | at most 2 % | 0.44 % | tt |
 | f-3dB spread for I/Q match (project row) | `ac` | transistors, Q = 1.31 section extracted | at most 0.5 % | 0.44 % | tt |
 | Supply current | `idle` | transistors, Q = 1.31 section extracted | at most 2.4 mA | 1.517 mA | tt |
-| Follower loop phase margin, mixer 5 and 20 pF | `loop` | transistors, Q = 1.31 section extracted | at least 45 deg | 54.3 deg | fast |
+| Follower loop phase margin, each follower with its section's outer loop open, mixer 5 and 20 pF | `loop` | transistors, Q = 1.31 section extracted | at least 45 deg | 54.3 deg | fast |
 | Power-up settling | `powerup` | transistors, Q = 1.31 section extracted | at most 20 us | 5.89 us | slow |
 | Passband peak (project row) | `ac` | transistors, Q = 1.31 section extracted | at most 0.5 dB | 0.295 dB | fast |
 | Passband against the prototype, 0.1 to 0.9 x f-3dB (project row) | `trim` | transistors, Q = 1.31 section extracted | +-0.5 dB | 0.477 dB | slow |

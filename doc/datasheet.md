@@ -33,16 +33,18 @@ with ideal stand-ins against the equations above (`benches/block/ideal_biquad.sp
 gain 0.015 dB at 100 kHz, peak 3.008 dB for Q = 1.3066, where 3.01 dB is due).
 
 The follower is a regulated common-gate stage. A PMOS common-gate device, in its own well,
-carries the class-A bias plus the signal from F into a degenerated NMOS mirror whose
-copies drive Z and ZC. The mirror's cascode gates follow its input through a PMOS source
-follower, so both mirror devices keep their drain room over the signal swing, and a 1.1 pF
-lead capacitor across each output's 3.8 kohm degeneration puts a zero on the mirror's input
-pole. An error amplifier compares F with VREF and drives the common-gate
-gate, which keeps F within a fraction of a millivolt of VREF. The input impedance of the
-input follower (45 uA) rises as an inductance to 1.18 kohm at 2 MHz (the model's block runs
-at tt, `doc/model.md`), because XCCOMP sets the error amplifier's crossover for a stable
-loop with a 20 pF mixer. The follower bias is set by place: 45 uA for
-both followers of the first section and 30 uA in the second section.
+carries the class-A bias plus the signal from F into a degenerated NMOS mirror whose copies
+drive Z and ZC. The mirror's cascode gates follow its input through a PMOS source follower,
+so both mirror devices keep their drain room over the signal swing, and a 1.1 pF lead
+capacitor across each output's 3.8 kohm degeneration puts a zero on the mirror's input
+pole. An error amplifier compares F with VREF and drives the common-gate gate, which keeps
+F within a fraction of a millivolt of VREF. The input impedance of the input follower (45
+uA) rises as an inductance to 1.18 kohm at 2 MHz (the model's block runs at tt,
+`doc/model.md`), because XCCOMP sets the error amplifier's crossover for a stable loop with
+a 20 pF mixer. The loop stays stable with 20 pF, but in the whole channel, where the
+section's outer loop is closed, a 20 pF mixer brings the input follower's margin below 45
+deg at fast. The follower bias is set by place: 45 uA for both followers of the first
+section and 30 uA in the second section.
 
 The OTA is an NMOS pair with split tails and two triode devices between its sources,
 degenerated PMOS loads, and cascoded mirrors to its two outputs. Lead capacitors take out
@@ -69,7 +71,7 @@ The pins of the top cell are listed below.
 | --- | --- | --- | --- |
 | IIN | input | VREF | signal current from the mixer |
 | IOUT | output | VREF +- 0.25 V | filtered current, into the next stage |
-| VREF | input | VDD/2 | reference, gates only |
+| VREF | input | VDD/2 | reference, gates only, carries no signal return |
 | IBIAS | input | about 1.7 to 1.9 V | 10 uA into the pin |
 | CODE0..CODE4 | input | 0 or VDD | tuning code, CODE0 the LSB, default 12 |
 | VDD | supply | 3.0 to 3.6 V | |
@@ -87,9 +89,17 @@ The corners of the locked limits are used throughout.
 | cold | ss | 3.0 V | -20 C | worst case |
 
 Every sign-off bench drives IIN from a Norton current source in parallel with 5 kohm and
-5 pF, the 5 kohm returned to the bench's VREF node (a running passive mixer shows its
-source resistance at DC). The output is loaded by 1 pF and 200 ohm to VREF. VREF comes
-from VDD/2 through 1 kohm, and each code pin is driven through 1 kohm.
+5 pF (a running passive mixer shows its source resistance at DC), and loads the output with
+1 pF and 200 ohm. The 5 kohm and the 200 ohm return to a stiff VDD/2 source. Only the VREF
+pin is fed from VDD/2 through 1 kohm, and each code pin is driven through 1 kohm.
+
+The mixer and the next stage must return to a low-impedance VDD/2, never to the VREF pin's
+node. With both returns on a VREF node fed through 1 kohm, the output current flows in that
+resistor and its voltage comes back into the input through the mixer's resistance and the
+VREF pin, and the channel fails its passband and 8 MHz rows. A design run of the `ac` deck
+at tt, code 12, with the Q = 1.31 section extracted and both returns moved to VREF, peaked
+5.6 dB above the passband near 1 MHz and gave 29.8 dB at 8 MHz, against 0.011 dB and
+48.6 dB with stiff returns.
 
 ## 5. Electrical characteristics
 
@@ -115,7 +125,7 @@ cells are corners where the row is not judged.
 | f-3dB spread, sigma over mean, 40 samples | at most 0.02 | 0.0044 |  |  |  | 0.0156 |
 | f-3dB spread for I/Q match, sigma over mean, 40 samples | at most 0.005 | 0.00443 |  |  |  | 0.00057 |
 | Supply current (mA) | at most 2.4 | 1.517 |  |  |  | 0.883 |
-| Follower loop phase margin, mixer 5 and 20 pF (deg) | at least 45 | 59.5 | 62.9 | 54.3 | 60.4 | 9.3 |
+| Follower loop phase margin, each follower with its section's outer loop open, mixer 5 and 20 pF (deg) | at least 45 | 59.5 | 62.9 | 54.3 | 60.4 | 9.3 |
 | Power-up settling (us) | at most 20 | 5.73 | 5.89 | 5.62 | 5.84 | 14.11 |
 | Passband peak, default code (dB) | at most 0.5 | 0.011 | 0.018 | 0.295 | 0.013 | 0.205 |
 | Passband against the prototype, 0.1 to 0.9 x f-3dB (dB) | +-0.5 | 0.382 | 0.477 | 0.344 | -0.325 | 0.023 |
@@ -562,7 +572,7 @@ schematic cells read about 0.7 dB lower at 4 times f-3dB than the extracted sect
 | headroom | slow and cold at code 31 | 127 mV of Vds - Vdsat on the DAC cascode XMPC0 at slow | 100 mV aim | yes |
 | fast_hot | ff MOS, best-case passives, 3.0 V, 85 C | chosen code 8, 2.006 MHz, 51.1 dB at 8 MHz; passband 0.94 dB above the prototype, -3.09 dB at 4 x f-3dB | trimmed and shape rows | no (shape) |
 | passives | ss MOS with best-case passives, ff MOS with worst-case | 1.998 and 2.004 MHz after trim; ss_bcs passband 0.93 dB, -1.08 dB at 2 x and -3.32 dB at 4 x f-3dB; ff_wcs meets every row | trimmed and shape rows | no (shape, ss_bcs) |
-| mixer_cap | mixer of 2 and 20 pF | 2.088 MHz at tt, default code, 20 pF; 52.5 deg of loop margin at fast; -6.32 dB at 4 x f-3dB at tt with 20 pF | f3db_default, cf_loop_pm, shape rows | no (shape) |
+| mixer_cap | mixer of 2 and 20 pF | 2.088 MHz at tt, default code, 20 pF; 52.5 deg of loop margin at fast with the section's outer loop open; -6.32 dB at 4 x f-3dB at tt with 20 pF | f3db_default, cf_loop_pm, shape rows | no (shape, and the margin in the whole channel) |
 | iout_window | IOUT returned to VREF +- 0.25 V | offset shift within 0.006 uA, f-3dB unchanged | offset_systematic | yes |
 | tones | 20 uA at 8 and 16 MHz | output shift within 0.019 uA, input device at 25.2 uA or more | 0.5 uA aim, class A | yes |
 | overload | 40 uA at 200 kHz, then removed | back within 1 uA in 0.273 us | printed | yes |
@@ -571,7 +581,10 @@ schematic cells read about 0.7 dB lower at 4 times f-3dB than the extracted sect
 The shape misses at the crossings have the cause of the 4 x row (section 14): the integrator
 delay is longest against 1/w0 at 85 C. With a 20 pF mixer the input follower's impedance,
 which rises as an inductance above f-3dB, shares the signal current with the mixer
-capacitance, which adds attenuation above f-3dB.
+capacitance, which adds attenuation above f-3dB. The `loop` bench measures each follower
+with its section's outer loop open, and there the input follower keeps 52.5 deg at fast with
+20 pF. In the whole channel, with the outer loop closed, a 20 pF mixer brings the input
+follower's margin below 45 deg at fast, although the loop stays stable.
 
 ## 14. Open items
 
